@@ -1,0 +1,44 @@
+"""Shared helpers for the project's tests: paths, and Tcl runs of layout/gw_layout.tcl."""
+
+import os
+import pathlib
+import subprocess
+import tempfile
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def tcl(script, check=True):
+    """Run tclsh on gw_layout.tcl followed by script, as a file; return the completed process."""
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as file:
+        file.write(f"source {ROOT / 'layout' / 'gw_layout.tcl'}\n{script}\n")
+    try:
+        done = subprocess.run(["tclsh", file.name], capture_output=True, text=True, timeout=60)
+    finally:
+        os.unlink(file.name)
+    if check and done.returncode != 0:
+        raise AssertionError(f"tclsh failed: {done.stderr}")
+    return done
+
+
+def numbers(text):
+    return [float(word) for word in text.split()]
+
+
+def yield_rules():
+    """{id: row} of yield/rules.tsv."""
+    lines = [line for line in (ROOT / "yield" / "rules.tsv").read_text().splitlines() if line and not line.startswith("#")]
+    head = lines[0].split("\t")
+    return {row[0]: dict(zip(head, row)) for row in (line.split("\t") for line in lines[1:])}
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The built GDS folder; `make` (or `make test`) builds it before pytest runs."""
+    folder = ROOT / "build" / "gds"
+    if not folder.is_dir():
+        pytest.fail("build/gds is missing: run `make` first")
+    return folder
