@@ -47,7 +47,13 @@ pytest: cells
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: signoff pytest pending
+# signoff, then pytest, then the pending list; fails if either of the first two failed.
+test: cells
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build
