@@ -5,7 +5,8 @@
 *   (50 %, 50 ps edge) while CLK is low. CLK rises at 1.025 ns (50 %, 50 ps edge).
 *   B, C, D tie to VGND. tran tstep 1 ps, tmax 1 ps, to 4 ns.
 * Case nm: XN, CLK tied to VDD, A B C D on one source VIN. .nodeset holds X of XN at 0 V,
-*   so the sweep starts with DYN precharged. dc VIN 0 to 0.80 V, step 1 mV.
+*   so the sweep starts with DYN precharged. dc VIN 0 V to VDD, step 1 mV. The sweep runs
+*   past 0.80 V because X of XN stays below VDD/2 up to 0.80 V at both corners.
 * Netlist: benches/dor4_eval.cir. The deck converts the CDL M-lines to X-lines into
 *   build/benches/gw_dor4_1.cdl and writes the corner lines into build/benches/dor4_eval_corner.inc.
 * Usage: from the repo root, ngspice -b benches/dor4_eval.sp
@@ -14,6 +15,7 @@
 *   xmax_CORNER   = highest X level in the eval case, in V.
 *   xmax_frac_CORNER = xmax / VDD; above 0.90 means input nfet and foot overpower MKP.
 *   x_vin0_CORNER = X level at VIN = 0 V in the nm case, in V (checks the start state).
+*   x_vin080_CORNER = X level at VIN = 0.80 V in the nm case, in V.
 *   vin_trip_CORNER = VIN at which X of XN rises past VDD/2, in V.
 .control
 set num_threads=1
@@ -44,10 +46,12 @@ while k le 2
   echo "xmax_frac_$c = $&xfrac"
   destroy all
   save v(xn)
-  dc VIN 0 0.8 0.001
+  dc VIN 0 $&vdd 0.001
   meas dc x0 find v(xn) at=0
+  meas dc x080 find v(xn) at=0.8
   meas dc vtrip when v(xn)=$&vh rise=1
   echo "x_vin0_$c = $&x0"
+  echo "x_vin080_$c = $&x080"
   echo "vin_trip_$c = $&vtrip"
   destroy all
   remcirc
