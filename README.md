@@ -42,15 +42,16 @@ on PATH, and runs `make test`.
 
 ## CI time
 
-`make test` from a clean build, commit 'make test runs signoff, pytest and the pending list
-in turn', on 2026-12-19:
+Measured on 2026-12-19 at commit 'README: what the library is, set-up, tools, CI time', in a
+clean clone (`git clone . /tmp/x`), each step timed alone with /usr/bin/time; the 2-core
+column ran under `taskset -c 0,1`.
 
-| step | 8 cores (`bash .ci/run`, make -j8) | 2 cores (`taskset -c 0,1 make -j2 test`) |
-|---|---|---|
-| cells (two Magic runs) | 2 s | 3 s |
-| signoff run, whole (drc 5 s, abutment 8 s, logic 9 s, the rest under 2 s each) | 8 s | 8 s |
-| pytest (16 tests) | 1 s | 1 s |
-| whole, with apt-get and pip | 14 s | 12 s (no installs) |
+| step | command | 8 cores | 2 cores |
+|---|---|---|---|
+| cells (two Magic runs) | `make -j8 cells` / `make -j2 cells` | 0.6 s | 0.6 s |
+| signoff, whole run (drc 5 s, abutment 8 s, logic 9 s, others under 2 s each, side by side) | `signoff run signoff/guard_window.toml` | 7.4 s | 10.8 s |
+| pytest (16 tests) | `python3 -m pytest -q tests` | 0.9 s | 0.9 s |
+| CI, whole, with apt-get and pip | `HOME=$(mktemp -d) bash .ci/run` | 14 s | not run |
 
 Extraction, characterisation, routing and the study are not built yet; each item that adds
 one renews this table.
