@@ -62,12 +62,11 @@ gw::to_rail $xa1 $L -1 0.56 VPWR
 gw::bridge n $xb1 $L $xa1 $L 0.42
 
 gw::nfet MNB $xb2 0.65 $L
-gw::pfet MPOB $xb2 0.56 $L
-gw::gate_strap $xb2 $L 0.65 0.56
+gw::pfet MPOB $xb2 0.90 $L
+gw::gate_strap $xb2 $L 0.65 0.90
 gw::gate_pad $xb2 $L -1 A
 gw::to_rail $xb2 $L -1 0.65 VGND
 gw::bridge p $xa1 $L $xb2 $L 0.56
-gw::p_down $xb2 $L 1 0.56 1.615
 
 gw::nfet MNA $xa2 0.65 $L
 gw::pfet MPA $xa2 0.65 $L

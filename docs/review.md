@@ -23,7 +23,7 @@ Status words:
 |---|---|---|---|
 | O1 | `make test` writes cells/CELL/CELL.lef and lib/*.lib in place, so [[rebuilt]] compares a file with itself and a stale commit passes. | [[rebuilt]] pairs cells/CELL/CELL.lef with build/lef/CELL.lef now; `make views` copies build/ to the committed paths and CI never runs it. Liberty and Verilog specify pairs: Order 4. Test that compares datasheets and report with their committed copies: Order 12. | part |
 | O2/L2 | A fault patch leaves the copy's build/gds stale, LVS fails and the row never runs; a fault with two targets or a stretch target never fails. | No [[fault]] yet. yield_contact_deleted: with the yield checker, Order 1 (next issue). ditd_d_clk_swapped: Order 6. keeper_removed: Order 10. tdp5_one_stage: Order 12. Each has `build` that remakes only the patched cell's GDS and LEF. | planned |
-| O3 | The deck probes inner nets that are not labelled in the top cell, so a run under a layout fault is void. | gw_dor4_1's DYN is named DYN in CDL and layout and labelled on li1 in the top cell; signoff's lvs matches it. Project test that every probed net is labelled: Order 8. K, P: with gw_tdtb_1, Order 2. X, S: with gw_ditd_1, Order 3. | part |
+| O3 | The deck probes inner nets that are not labelled in the top cell, so a run under a layout fault is void. | gw_dor4_1's DYN is named DYN in CDL and layout and labelled on li1 in the top cell; signoff's lvs matches it. tests/test_probe_labels.py checks that every net of tests/cases/probed_nets.tsv is an li1 label in the built top cell, and fails on a copy of gw_dor4_1 with the DYN label deleted. The study deck's own probe list: Order 8. K, P: with gw_tdtb_1, Order 2. X, S: with gw_ditd_1, Order 3. | part |
 | O4 | magic::gencell draws nfet, pfet, pfethvt, which write no areaid.sc (81/4), and no signoff check looks for the marker. | The frame procs in layout/gw_layout.tcl draw every device with magic::gencell and gate_type scnfet / scpfethvt, flatten it, and set FIXED_BBOX to the cell box, so Magic writes areaid.sc (81/4) over the cell. The frame row of yield/rules.tsv states it. Checker that proves it, and its test on a copy without the marker: Order 1 (next issue). | part |
 | O5 | The source's pick (fewest stages, longest L) gives a DITD pulse of about 20 FO4, so a D change 15 FO4 before the rising edge writes 1. | Chain study and band tests: Order 12. gw_tdp5_1 starts at L = 0.30 um (k = 2); the reason is in the header of its CDL. | planned |
 | L1 | With CLK high and D quiet, pfet leakage keeps K high for 100 us without a keeper, so keeper_removed is never caught. | gw_tdtb_1: Order 2 (cell, full keeper); Order 10 (hold from K high and from K low, the lesser). | planned |
