@@ -44,7 +44,7 @@ Source. Issue 7 states four cases. Nothing was simulated in it.
 |---|---|---|---|
 | 1 | RESET wins over a write: a RESET pulse in CLK high clears a fresh error in gw_ditd_1 before gw_dor4_1 captures it. | Rule for the block and the datasheet: every RESET pulse lies wholly in CLK low, after gw_dor4_1 has captured; both acknowledge edges are timed that way in the block's SDC and simulated (gw_ditd_1: Order 3, 6; block: Order 7). Row in signoff/pending. | planned |
 | 2 | Liberty's latch lets OpenSTA borrow time through CLK high, so timing accepts D arrivals that the cells report as errors. | Rule: the block's SDC and the datasheet forbid time borrowing on D of both TED cells and require D to settle before the rising CLK edge by the measured guard time (Liberty: Order 4 to 6; block SDC: Order 7). Row in signoff/pending. | planned |
-| 3 | With the clock stopped, no keeper holds gw_dor4_1's DYN low after its inputs fall, so a captured error leaks away. | `ngspice -b benches/dor4_keeper_low.sp` (ss, 100 C, 1.60 V; CLK high for 100 us after A's 1 ns pulse): without MKN, DYN rises to 66 mV and X stays high; the four input nfets' leakage balances MPRE's at this sizing. The cell keeps MKN, an nfet_01v8 from DYN to the foot node F gated by X, which holds DYN at 0.15 mV. Study row dor4_hold measures both holds and reports the lesser: Order 10. Row in signoff/pending. | wrong at ss_100C_1v60 for this sizing; MKN kept |
+| 3 | With the clock stopped, no keeper holds gw_dor4_1's DYN low after its inputs fall, so a captured error leaks away. | `ngspice -b benches/dor4_keeper_low.sp` (ss, 100 C, 1.60 V; CLK high for 100 us after A's 1 ns pulse): without MKN, DYN rises to 66 mV and X stays high (the run does not show which leakage holds DYN there). The cell keeps MKN, an nfet_01v8 from DYN to the foot node F gated by X, which holds DYN at 0.15 mV. Study row dor4_hold measures both holds and reports the lesser: Order 10. Row in signoff/pending. | wrong at ss_100C_1v60 for this sizing; MKN kept |
 | 4 | The ditd_margin bench measures only writing 1. | Rule: measure the least pulse for each write, 0 to 1 and 1 to 0; ditd_margin takes the longer of the two against the shorter own pulse of both D edges: Order 9. Row in signoff/pending. | planned |
 
 Case 3 figures, `ngspice -b benches/dor4_keeper_low.sp` (1 min 27 s, tmax 100 ps over the span):
