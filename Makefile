@@ -13,7 +13,6 @@ PYTHON  ?= python3
 SIGNOFF := signoff run signoff/guard_window.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
 
 .PHONY: all cells views lock signoff pytest test pending clean
 all: cells
@@ -37,7 +36,7 @@ lock:
 # signoff's verdict: FAIL or ERROR fails the target; OPEN and PASS pass it.
 signoff: cells
 	@mkdir -p build/log
-	$(SIGNOFF) >build/log/signoff.txt 2>&1; status=$$?; cat build/log/signoff.txt; \
+	$(SIGNOFF) >build/log/signoff.txt 2>&1; cat build/log/signoff.txt; \
 	  last=$$(tail -n 1 build/log/signoff.txt); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make: signoff: $$last"; exit 1;; esac
 

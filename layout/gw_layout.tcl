@@ -142,8 +142,6 @@ proc gw::net_label {name x y} {
     select clear
 }
 
-# The x of hd track column i.
-proc gw::track_x {i} { return [expr {[gw::f grid_x0] + $i * [gw::f site]}] }
 
 # ---------------------------------------------------------------- devices
 

@@ -77,4 +77,5 @@ gw::pin D 4 4 6 input
 gw::pin CLK 5 7 4 input
 gw::supply_pins 6 7 8 9
 gw::pin X 10 10 3 output
-gw::net_label DYN [expr {[gw::diff_x $xd $L] eq "" ? 0 : [lindex [gw::diff_x $xd $L] 1] + 0.137}] [expr {[gw::f row_a] + 0.085}]
+# DYN's label on row A, in the gap between the input diffusion and the keeper's
+gw::net_label DYN [expr {[lindex [gw::diff_x $xd $L] 1] + 0.1375}] [expr {[gw::f row_a] + 0.085}]
