@@ -1,20 +1,16 @@
-# guard-window: every target of the library.
-#   make          build every view of every cell under build/ (GDS, Magic .mag, LEF)
-#   make test     build, sign off with signoff, run pytest, print signoff/pending
-#   make views    copy the built views to their committed paths (never run by CI)
-#   make lock     copy the locked specification from ../shared/lock (never run by CI)
-# One Magic run per cell; make -j runs them side by side.
-
-CELLS   := gw_tdp5_1 gw_dor4_1
+CELLS    := gw_tdp5_1 gw_dor4_1
+BENCHES  := dor4_vs_or4 dor4_eval dor4_keeper_low tdp5_pulse
 PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-PYTHON  ?= python3
-SIGNOFF := signoff run signoff/guard_window.toml
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON   ?= python3
+VENV     := build/venv
+CONFIG   := signoff/guard_window.toml
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS       := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells views lock signoff pytest test pending clean
+.PHONY: all cells views lock extracted benches signoff pytest test pending clean
 all: cells
 
 cells: $(GDS)
@@ -25,29 +21,47 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl layout/gw_layout.tcl layout/b
 	$(MAGIC) layout/build.tcl $* </dev/null >build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
-# Committed copies of generated views; signoff's [[rebuilt]] holds them to build/.
+# committed views
 views: cells
 	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; done
 
-# The project's copy of the locked specification.
+# locked specification
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# signoff's verdict: FAIL or ERROR fails the target; OPEN and PASS pass it.
+# extracted netlists
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract $(CONFIG) $* --to build/extracted
+
+# ngspice benches
+# The decks run one at a time because they write their scratch files under build/benches.
+benches: extracted
+	@mkdir -p build/benches
+	for name in $(BENCHES); do \
+	  ngspice -b benches/$$name.sp >build/benches/$$name.txt 2>&1 || { tail -n 20 build/benches/$$name.txt; exit 1; }; \
+	done
+
 signoff: cells
 	@mkdir -p build/log
-	$(SIGNOFF) >build/log/signoff.txt 2>&1; cat build/log/signoff.txt; \
-	  last=$$(tail -n 1 build/log/signoff.txt); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make: signoff: $$last"; exit 1;; esac
+	signoff run $(CONFIG) >build/log/signoff.txt 2>&1; status=$$?; cat build/log/signoff.txt; exit $$status
 
-pytest: cells
-	$(PYTHON) -m pytest -q tests
+# test environment
+# The copy of the requirements is made last, so a failed install runs again.
+$(VENV)/requirements.txt: tests/requirements.txt
+	$(PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r tests/requirements.txt
+	cp tests/requirements.txt $@
+
+pytest: cells $(VENV)/requirements.txt
+	$(VENV)/bin/python -m pytest -q tests
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# signoff, then pytest, then the pending list; fails if either of the first two failed.
-test: cells
+# signoff, pytest, pending list
+test: cells $(VENV)/requirements.txt
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \

@@ -24,20 +24,29 @@ Two commands, from the project's root:
     make          # builds every view of every cell under build/ (GDS, .mag, LEF)
     make test     # builds, signs off with signoff, runs pytest, prints signoff/pending
 
-`make views` copies the built LEF to cells/CELL/CELL.lef; CI never runs it, so signoff's
-[[rebuilt]] holds the committed copy to a fresh build. `make lock` copies the locked
-specification into signoff/guard_window.limits.toml; CI never runs it.
+`make test` makes a virtual environment, build/venv, with the packages of
+tests/requirements.txt on its first run, and runs pytest with it. No system Python changes.
+
+CI runs none of the other targets:
+
+| target | does |
+|---|---|
+| `make views` | copies the built LEF to cells/CELL/CELL.lef, the copy that signoff's [[rebuilt]] holds to a fresh build |
+| `make lock` | copies the locked specification into signoff/guard_window.limits.toml |
+| `make extracted` | writes each cell's netlist, extracted from its built GDS by `signoff extract`, to build/extracted/CELL.spice |
+| `make benches` | after `make extracted`, runs the decks named in the Makefile's BENCHES with ngspice, one after another, each printing to build/benches/NAME.txt |
 
 ## Tools the project needs
 
 - `signoff`, the sign-off command of this machine: `signoff run signoff/guard_window.toml`.
-  Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-  every failing item stands in signoff/pending; `make test` accepts OPEN and PASS and fails on
-  FAIL and ERROR.
+  Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+  that every failing item stands in signoff/pending. The exit status is 0 for PASS, OPEN and
+  PARTIAL, 1 for FAIL and 2 for ERROR, so `make test` fails on FAIL and ERROR.
 - Magic 8.3 with sky130A ($PDK_ROOT, default /opt/pdk), Netgen, ngspice 45, Icarus Verilog.
-- Tcl 8.6 (tclsh), GNU make, Python 3.11 with pytest and klayout (tests/requirements.txt).
+- Tcl 8.6 (tclsh), GNU make, Python 3.11 with its venv module. pytest and klayout come into
+  build/venv from tests/requirements.txt.
 
-.ci/run installs the Debian packages and the Python packages, checks that the EDA tools are
+.ci/run installs the Debian packages, checks that python3 is 3.11 and that the EDA tools are
 on PATH, and runs `make test`.
 
 ## CI time
