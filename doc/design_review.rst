@@ -1,0 +1,238 @@
+guard-window: review table
+==========================
+
+This table lists every finding of "guard-window: design review of the plan", both rounds,
+and the four cases of the second review (issue 7). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A row states
+only what was run. A part that is not built yet is named by its item of the Order in
+"guard-window: architecture", written "Order N", and is not counted as a pass. Severity is
+high where the failure passes a broken cell or loses an error, medium where a figure or a
+run is wrong or void, and low for budgets and housekeeping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 30 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix or the reason for none
+     - test or run that covers it
+   * - O1
+     - ``make test`` writes cells/CELL/CELL.lef and lib/\*.lib in place, so ``[[rebuilt]]``
+       compares a file with itself and a stale commit passes.
+     - high
+     - Generated views are written under build/ and ``[[rebuilt]]`` pairs each with its
+       committed copy, which only ``make views`` updates and CI does not run. Datasheets
+       and the report are written after the run and compared with their committed copies
+       by a project test.
+     - ``make test``, signoff's rebuilt check on cells/\*/\*.lef against build/lef/\*.lef.
+       Liberty and Verilog pairs not built yet, Order 4. Datasheet and report test not
+       built yet, Order 12.
+   * - O2/L2
+     - A fault patch leaves the copy's build/gds stale, so LVS fails and the row never
+       runs, and a fault with two targets or a stretch target cannot fail.
+     - medium
+     - Each ``[[fault]]`` has a ``build`` that remakes only the patched cell's GDS and LEF,
+       and one gating target (keeper_removed spec:tdtb_hold, tdp5_one_stage
+       spec:tdp5_margin, ditd_d_clk_swapped logic). yield_contact_deleted is a
+       ``command`` fault that runs the yield checker on the rebuilt GDS.
+     - Not built yet, Order 1 (yield_contact_deleted), Order 6 (ditd_d_clk_swapped),
+       Order 10 (keeper_removed) and Order 12 (tdp5_one_stage).
+   * - O3
+     - The deck probes inner nets that are not labelled in the top cell, so signoff
+       cannot probe them under a layout fault and the run is void.
+     - medium
+     - The probed inner nets (K, P, X, S and DYN) have the same names in CDL and layout
+       and are labelled on li1 in the top cell. gw_dor4_1's DYN is labelled now.
+     - tests/test_probe_labels.py, test_probed_nets_are_labelled and
+       test_a_copy_without_the_dyn_label_is_caught, over tests/cases/probed_nets.tsv.
+       K and P not built yet, Order 2. X and S not built yet, Order 3. The study deck's
+       probe list, Order 8.
+   * - O4
+     - magic::gencell draws nfet, pfet and pfethvt, from which Magic writes no
+       areaid.sc (81/4), and no signoff check looks for the marker.
+     - high
+     - layout/gw_layout.tcl retypes each device to scnfet, scpfet or scpfethvt and sets
+       FIXED_BBOX to the cell box, so Magic writes 81/4 over the cell. Row yf_sc of
+       yield/rules.tsv states the rule.
+     - Yield checker and its test on a copy without the marker not built yet, Order 1.
+   * - O5
+     - The source's pick (fewest stages, longest L) gives a DITD pulse of about 20 FO4,
+       so a D change 15 FO4 before the rising edge writes 1 and ditd_wrong_mid fails.
+     - medium
+     - The chain pick is bounded at tt and ss (each pulse at least twice its least
+       working pulse, and short enough that a D change 10 FO4 before the rising edge
+       can neither write nor discharge), with the least energy inside that band.
+       gw_tdp5_1 starts at L = 0.30 um (k = 2), and the header of its CDL gives the
+       reason.
+     - Chain study and a test just past each bound not built yet, Order 12.
+   * - L1
+     - With CLK high and D quiet, K sits between an off precharge pfet and an off stack
+       and holds for 100 us without a keeper, so keeper_removed is not caught.
+     - high
+     - gw_tdtb_1 gets a full keeper, and its hold test holds K high after the worst
+       charge sharing and K low after a detection, and reports the lesser. D6 replaces
+       the 100 us bound.
+     - gw_tdtb_1 not built yet, Order 2. Hold rows and keeper_removed not built yet,
+       Order 10.
+   * - L3
+     - A search that steps past failure fails a ``meas`` and voids its corner, and a
+       search that misses at its first step reports 0, which makes a margin infinite and
+       passes a dead detector.
+     - high
+     - Search measures are listed in the bench's may_fail, and a search prints its figure
+       only when its first point passes and its last fails. Otherwise its row fails.
+     - Study searches and their tests (a search that does not bracket, a failed measure)
+       not built yet, Order 8, 9 and 11.
+   * - L4
+     - gw_ditd_1's hold cell starts wherever .op lands, and at 1 each step reads
+       ERROR = 1, so a cell whose X cannot write passes.
+     - high
+     - Each step starts with a RESET pulse (gw_ditd_1) or a quiet rising CLK edge
+       (gw_tdtb_1) and needs ERROR below 10% of VDD before the D change, or the step is a
+       failed measure. Both TED cells give signoff ``start`` on their storage nets and
+       ``vectors`` that do not move D and CLK together.
+     - Start states not built yet, Order 8, 9 and 11. signoff's ``start`` and
+       ``vectors`` not built yet, Order 5 and 6.
+   * - L5
+     - An on-time D change soon after the falling CLK edge clears gw_ditd_1's ERROR
+       before gw_dor4_1 captures it, and the block loses the error.
+     - high
+     - The study measures the least delay from the falling CLK edge to a clearing D
+       change that gw_dor4_1 still captures, the datasheet states it, and the block's SDC
+       holds bits 4 to 7 to it. RESET's least pulse width is characterised, and row
+       tdp5_reset_margin holds gw_tdp5_1's pulse on four RESET loads to twice it.
+     - Block SDC not built yet, Order 7. RESET pulse width not built yet, Order 6. Study
+       measure and tdp5_reset_margin not built yet, Order 9.
+   * - B1
+     - One study session at ss, with 520 window transients at a 1 ps step and 1 ps walks
+       for the least pulses, runs past signoff's 30 minutes.
+     - low
+     - Least pulses are found by bisection with both ends checked, window steps are 1 FO4
+       at tmax about FO4/10, and the deck takes at most 5 minutes per corner on one
+       thread, with its time printed by CI.
+     - Study deck not built yet, Order 8 to 11.
+   * - B2
+     - Each spec fault re-runs benches/study.sp at both corners, so CI runs 6 to 8 study
+       sessions.
+     - low
+     - The study deck keeps its 5-minute bound, ditd_d_clk_swapped targets logic, and each
+       fault's ``build`` remakes only the patched cell.
+     - Study deck not built yet, Order 8 to 11. Each fault's ``build`` comes with the
+       fault (see O2/L2).
+   * - B3
+     - Setup and hold by bisection on 7 by 7 grids need about 9,900 transients per corner,
+       33 min to 2 h on 2 cores.
+     - low
+     - Delays, slews and energy stay 7 by 7, setup and hold are 3 by 3 as in hd's latch,
+       and each ngspice session (one per cell, corner and arc group) takes at most
+       5 minutes.
+     - Characteriser not built yet, Order 4 to 6.
+   * - B4
+     - A 100 us hold at tmax 1 ps is 1e8 points (hours, about 80 GB), and a Vmin trial at
+       0.5 V lasts 14 us per period.
+     - low
+     - Step and tmax are set per analysis from that supply's FO4, only measured nodes are
+       saved, ``destroy all`` follows each measurement, and a session stays under 4 GiB.
+     - Study deck not built yet, Order 8 to 11.
+   * - B5
+     - The characteriser for four cells and the whole study, one Order item each with runs
+       of 30 to 60 minutes, do not fit three hours.
+     - low
+     - The Order splits characterisation into three items (Order 4 to 6) and the study
+       into four (Order 8 to 11). Each item states its measured run time, and the README
+       keeps the CI time table on 2 cores.
+     - README.md, section "CI time", with the timed steps of ``make test`` on 8 and
+       2 cores. Each later item renews it.
+   * - D1
+     - Between a 0.65 um nfet and a 0.90 um pfet the band holds one row of gate contacts,
+       so a 0.64 um precharge pfet over 0.65 um input nfets breaks licon.14 and poly.2, or
+       the devices must shrink below their simulated sizes.
+     - medium
+     - An nfet and a pfet driven by one signal share a column and its gate contact, and a
+       second row is used only where the column's widths add up to about 1.2 um or less.
+       gw_dor4_1's input columns carry no pfet.
+     - cells/gw_dor4_1/gw_dor4_1.tcl, input columns without a pfet, checked by signoff's
+       drc and lvs in ``make test``. tests/test_frame_geometry.py,
+       test_row_b_fits_under_a_056_pfet_and_not_a_step_wider.
+   * - D2
+     - With ``vectors`` signoff simulates no constraint, so a characteriser that bisects
+       setup at the rising CLK edge, or swaps setup and hold, writes a Liberty that every
+       check accepts, and the block is timed with wrong numbers.
+     - high
+     - A project test re-simulates one setup and one hold of each TED cell, and
+       gw_ditd_1's RESET pulse width and recovery, in a deck apart from the
+       characteriser's. The cell must work at each value and be disturbed 30% short of it.
+     - Not built yet, Order 5 (gw_tdtb_1) and Order 6 (gw_ditd_1).
+   * - D3
+     - After a capture the input falls, X is high and the pfet keeper is off, so only MKN
+       holds DYN low, yet the plan's hold row started only from DYN high and a re-sizing
+       could drop MKN and still pass.
+     - high
+     - MKN stays, and the hold row measures both starts (DYN high, and DYN low after the
+       input falls) and reports the lesser, as the second review's case 3 asks.
+     - ``ngspice -b benches/dor4_keeper_low.sp``, both starts, 10 ms. Study row
+       dor4_hold not built yet, Order 10.
+   * - D4
+     - gw_ditd_1's Liberty had RESET arcs only, though ERROR rises on a D change in CLK
+       high and falls on an on-time D change in CLK low, so signoff's liberty check fails
+       and OpenSTA would time ERROR of bits 4 to 7 from RESET alone.
+     - medium
+     - gw_ditd_1's Liberty gets D to ERROR arcs as gw_tdtb_1's, rising while CLK is high
+       and falling while CLK is low.
+     - Not built yet, Order 6.
+   * - D5
+     - A 20 ps setup found by bisection to 1 ps can land one step apart on two machines,
+       past the 1% or 0.5 ps that ``[[rebuilt]]`` allows, and the specify block, compared
+       as text, fails on any change of rounding.
+     - medium
+     - Constraints are bisected to 0.25 ps and printed at a fixed precision, and the
+       specify writer reads the committed Liberty, so build/verilog changes only when the
+       committed Liberty does.
+     - Not built yet, Order 4.
+   * - D6
+     - In the kit's SPICE models an off pfet_01v8_hvt and an off nfet_01v8 leak about
+       equally, so a node without a keeper drifts towards mid-rail over milliseconds and
+       holds either level for 100 us, and keeper_removed and a gw_dor4_1 without MKN pass.
+     - high
+     - tdtb_hold and dor4_hold require 10 ms with the clock stopped, each node within 20%
+       of VDD of its rail, from both starts, and the quiet span runs at tmax 1 us.
+       Leakage figures come from ngspice only.
+     - ``ngspice -b benches/dor4_keeper_low.sp``, both starts, 10 ms. tdtb_hold,
+       dor4_hold and keeper_removed not built yet, Order 10.
+   * - second review, case 1
+     - A RESET pulse in CLK high clears a fresh error in gw_ditd_1 before gw_dor4_1
+       captures it, because RESET wins over a write.
+     - high
+     - RESET pulses lie wholly in CLK low, after gw_dor4_1 has captured. The block's SDC
+       times both acknowledge edges that way, a run simulates it, and the datasheet states
+       it.
+     - Not built yet, Order 3 and 6 (gw_ditd_1) and Order 7 (block). Row
+       plan:review2:ditd_reset_in_clk_low in signoff/pending.
+   * - second review, case 2
+     - Liberty's latch lets OpenSTA borrow time through CLK high, so timing accepts D
+       arrivals that the cells report as errors.
+     - medium
+     - The block's SDC and the datasheet forbid time borrowing on D of gw_tdtb_1 and
+       gw_ditd_1, and require D to settle before the rising CLK edge by the measured guard
+       time.
+     - Not built yet, Order 4 to 6 (Liberty) and Order 7 (block SDC). Row
+       plan:review2:no_time_borrowing in signoff/pending.
+   * - second review, case 3
+     - With the clock stopped, no keeper holds gw_dor4_1's DYN low after its inputs fall,
+       so a captured error leaks away.
+     - high
+     - The cell keeps MKN, an nfet_01v8 from DYN to the foot node F gated by X, which holds
+       DYN low while X is high. It meets VGND only through the foot, so it does not fight
+       the precharge.
+     - ``ngspice -b benches/dor4_keeper_low.sp``, both starts, 10 ms. Study row dor4_hold
+       not built yet, Order 10.
+   * - second review, case 4
+     - The ditd_margin bench measures only the write of 1, so a cell whose write of 0
+       needs a longer pulse gets a margin that is too large.
+     - medium
+     - The bench measures the least pulse for each write, 0 to 1 and 1 to 0, and
+       ditd_margin takes the longer of the two against the shorter of the cell's own
+       pulses for the two D edges.
+     - Not built yet, Order 9. Row spec:ditd_margin in signoff/pending.
