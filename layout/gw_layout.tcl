@@ -24,7 +24,8 @@ namespace eval gw {
         mcon 0.17 met1_mcon 0.03 met1_mcon_end 0.06 \
         li_width 0.17 li_space 0.175 met1_width 0.14 met1_space 0.145 \
         poly_space 0.215 diff_space 0.275 pad_gap 0.125 endcap 0.13 nwell_pdiff 0.18 \
-        pc_ndiff 0.195 pc_pdiff 0.24]
+        pc_ndiff 0.195 pc_pdiff 0.24 \
+        diff_ext 0.25 poly_diff 0.075 li_licon 0.08]
 
     variable width 0
 }
@@ -366,4 +367,97 @@ proc gw::lef_header {path name} {
     puts $out "# cells/$name/$name.tcl; the committed copy is made by `make views`. Do not edit."
     puts -nonewline $out $body
     close $out
+}
+
+# Least gate pitches: across a shared contact, across a shared contact whose two devices
+# differ in width, and across a break between two diffusion islands, each with its contacts.
+proc gw::contacted_pitch {la lb} {
+    return [expr {$la / 2.0 + 2 * [gw::r licon_gate] + [gw::r licon] + $lb / 2.0}]
+}
+proc gw::step_pitch {la lb} {
+    return [expr {$la / 2.0 + [gw::r diff_ext] + [gw::r poly_diff] + $lb / 2.0}]
+}
+proc gw::break_pitch {la lb} {
+    set side [expr {[gw::r licon_gate] + [gw::r licon] + [gw::r licon_diff_end]}]
+    return [expr {$la / 2.0 + 2 * $side + [gw::r diff_space] + $lb / 2.0}]
+}
+
+# Shared contact between the devices at xa and xb (xa < xb) whose widths differ, on the n
+# side (bottom-aligned) or the p side (top-aligned). The wider device keeps 0.25 um of
+# diffusion beyond its gate (poly.7) and stays 0.075 um from the narrower gate (poly.4),
+# so the two gates must be at least 0.475 um apart; the contact keeps the narrower height.
+proc gw::step {side xa la wa xb lb wb} {
+    if {$wa == $wb} { return }
+    set left [expr {$xa + $la / 2.0}]
+    set right [expr {$xb - $lb / 2.0}]
+    if {$xb - $xa < [gw::step_pitch $la $lb] - 1e-6} {
+        error "gw::step: gates at $xa and $xb are too close for a width step"
+    }
+    set narrow [expr {min($wa, $wb)}]
+    set wide [expr {max($wa, $wb)}]
+    if {$wa > $wb} {
+        set cut0 [expr {$left + [gw::r diff_ext]}]
+        set cut1 $right
+    } else {
+        set cut0 $left
+        set cut1 [expr {$right - [gw::r diff_ext]}]
+    }
+    set e [gw::r licon_diff_end]
+    set g [gw::r licon_gate]
+    if {$side eq "n"} {
+        set y0 [gw::f ndiff_y0]
+        gw::trim n [expr {$left + $g}] [expr {$right - $g}] $y0 [expr {$y0 + $wide}] \
+            [expr {$y0 + $e}] [expr {$y0 + $narrow - $e}]
+        gw::box $cut0 [expr {$y0 + $narrow}] $cut1 [expr {$y0 + $wide}]
+        erase ndiff
+    } else {
+        set y1 [gw::f pdiff_y1]
+        gw::trim p [expr {$left + $g}] [expr {$right - $g}] [expr {$y1 - $wide}] $y1 \
+            [expr {$y1 - $narrow + $e}] [expr {$y1 - $e}]
+        gw::box $cut0 [expr {$y1 - $wide}] $cut1 [expr {$y1 - $narrow}]
+        erase pdiff
+    }
+}
+
+# Cut the contact between x0 and x1, on diffusion from d0 to d1, back to y0..y1: the rest
+# becomes plain diffusion, and li1 reaches 0.08 um past the contact along y (li.5).
+# Used where a contact that is not a rail's would come too close to the rail's li1.
+proc gw::trim {side x0 x1 d0 d1 y0 y1} {
+    if {$side eq "n"} { set diff ndiff; set cont ndiffc } else { set diff pdiff; set cont pdiffc }
+    set e [gw::r li_licon]
+    set s [expr {$e - [gw::r licon_diff_end]}]
+    gw::box $x0 [expr {$d0 - $s}] $x1 [expr {$d1 + $s}]
+    erase $cont
+    erase li1
+    gw::rect $diff $x0 $d0 $x1 $d1
+    gw::rect $cont $x0 $y0 $x1 $y1
+    gw::rect li1 $x0 [expr {$y0 - $e}] $x1 [expr {$y1 + $e}]
+}
+
+# A gate contact whose licon has its lower-left corner at (cx, cy): poly around the licon,
+# joined to the gate line of the column at xg, and li1 reaching 0.08 um past the licon
+# along x (enc x) or along y (enc y). Returns the li1 box.
+proc gw::pad {xg l cx cy enc} {
+    set c [gw::r licon]
+    set pe [gw::r poly_licon]
+    set cx1 [expr {$cx + $c}]
+    set cy1 [expr {$cy + $c}]
+    set pv [gw::r poly_licon_end]
+    gw::rect poly [expr {min($cx - $pe, $xg - $l / 2.0)}] [expr {$cy - $pv}] \
+        [expr {max($cx1 + $pe, $xg + $l / 2.0)}] [expr {$cy1 + $pv}]
+    gw::rect polycont $cx $cy $cx1 $cy1
+    set e [gw::r li_licon]
+    switch -- $enc {
+        x { set box [list [expr {$cx - $e}] $cy [expr {$cx1 + $e}] $cy1] }
+        y { set box [list $cx [expr {$cy - $e}] $cx1 [expr {$cy1 + $e}]] }
+        default { error "gw::pad: enc is x or y" }
+    }
+    gw::rect li1 {*}$box
+    return $box
+}
+
+# An mcon centred at (x, y).
+proc gw::mcon {x y} {
+    set h [expr {[gw::r mcon] / 2.0}]
+    gw::rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }

@@ -1,81 +1,114 @@
-# gw_dor4_1 layout: footed domino OR4 with a full keeper, 12 unithd sites.
-# Floorplan, left to right:
-#   inputs  nfets A B C D on one diffusion: DYN [A] F [B] DYN [C] F [D] DYN; no pfets above;
-#           gate contacts staggered, A and C in row B, B and D in row C.
-#   keeper  nfets DYN [X] F [CLK] VGND (MKN, MFOOT) under pfets VPWR [X] DYN [CLK] VPWR
-#           (MKP, MPRE); X's contact in row B left of its gate, CLK's in row B right of it.
-#   output  inverter MNO/MPO: VGND [DYN] X under VPWR [DYN] X; DYN's contact in row A.
-# Nets: DYN runs along row A in li1 from the inputs to the output gate; F runs on met1
-# over the nfets; X runs on met1 along row B from the output column to X's gate contact.
+# gw_dor4_1 layout in 8 unithd sites. One nfet strip: DYN [B] F [A] DYN [D] F [C] DYN [MKN] F
+# [MFOOT] VGND [MNO] X, with MKP, MPRE and MPO over the last three columns. DYN runs on li1
+# above the nfets, X on li1 below the pfets, F on met1 over the nfets.
 
-set L 0.15
-set wi 0.42
-set wk 0.42
-set wno 0.65
-set wpo 0.90
+set size [dict create L 0.15 input 0.48 mno 0.45 mkp 0.42 mpre 0.42 mpo 0.96]
+set L [dict get $size L]
+set wn [dict get $size input]
+set wo [dict get $size mno]
+set wk [dict get $size mkp]
+set wp [dict get $size mpo]
 
-gw::cell_begin gw_dor4_1 12
+# diffusion edges as hd's own, 0.105 um of poly end from the rails; contacts that are not
+# a rail's are cut back from the rails' li1 below
+dict set gw::frame ndiff_y0 0.235
+dict set gw::frame pdiff_y1 2.485
+gw::cell_begin gw_dor4_1 8
 gw::frame
 
-# inputs
-set xa 0.585
-set xb [expr {$xa + 0.44}]
-set xc [expr {$xb + 0.44}]
-set xd [expr {$xc + 0.44}]
-foreach {name x row} [list MA $xa B MB $xb C MC $xc B MD $xd C] {
-    gw::nfet $name $x $wi $L
-    lassign [gw::pad_at $x 0 $row] - cy
-    gw::gate_line $x $L [expr {[gw::f ndiff_y0] + $wi}] $cy
-    gw::gate_pad $x $L 0 $row
+# columns: 0.44 um pitch, 0.475 um where MFOOT and MNO differ in width
+set g {}
+set x 0.50
+foreach pitch {0.44 0.44 0.44 0.44 0.44 0.475 0} {
+    lappend g $x
+    set x [expr {$x + $pitch}]
 }
-foreach x [list $xa $xc] { gw::n_up $x $L -1 $wi A }
-gw::n_up $xd $L 1 $wi A
+lassign $g g0 g1 g2 g3 g4 g5 g6
+set c [list [expr {$g0 - 0.22}]]
+foreach x [lrange $g 0 5] { lappend c [expr {$x + 0.22}] }
+lappend c [expr {$g6 + 0.22}]
+lassign $c c0 c1 c2 c3 c4 c5 c6 c7
 
-# keeper
-set xx [expr {$xd + 0.365 + 0.275 + 0.365}]
-set xk [expr {$xx + 0.44}]
-gw::nfet MKN $xx $wk $L
-gw::nfet MFOOT $xk $wk $L
-gw::pfet MKP $xx $wk $L
-gw::pfet MPRE $xk $wk $L
-gw::gate_strap $xx $L $wk $wk
-gw::gate_strap $xk $L $wk $wk
-gw::gate_pad $xx $L -1 B
-gw::gate_pad $xk $L 1 B
-gw::n_up $xx $L -1 $wk A
-gw::p_down $xx $L 1 $wk A
-gw::to_rail $xx $L -1 $wk VPWR
-gw::to_rail $xk $L 1 $wk VPWR
-gw::to_rail $xk $L 1 $wk VGND
+# devices
+set n0 [gw::f ndiff_y0]
+set p1 [gw::f pdiff_y1]
+foreach {name x} [list MB $g0 MA $g1 MD $g2 MC $g3 MKN $g4 MFOOT $g5] { gw::nfet $name $x $wn $L }
+gw::nfet MNO $g6 $wo $L
+gw::pfet MKP $g4 $wk $L
+gw::pfet MPRE $g5 $wk $L
+gw::pfet MPO $g6 $wp $L
+gw::step n $g5 $L $wn $g6 $L $wo
+gw::step p $g5 $L $wk $g6 $L $wp
 
-# output
-set xo 4.60
-gw::nfet MNO $xo $wno $L
-gw::pfet MPO $xo $wpo $L
-gw::gate_strap $xo $L $wno $wpo
-lassign [gw::gate_pad $xo $L -1 A] xo_pad -
-gw::to_rail $xo $L -1 $wno VGND
-gw::to_rail $xo $L -1 $wpo VPWR
-gw::cross $xo $L 1 $wno $wpo
+# contacts cut back from the rails' li1: DYN, F and X, and VGND's under the DYN lane
+foreach x [list $c0 $c2 $c4] { gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $wn}] 0.34 [expr {$n0 + $wn - 0.06}] }
+foreach x [list $c1 $c3 $c5] { gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $wn}] 0.34 0.51 }
+gw::trim n [expr {$c7 - 0.085}] [expr {$c7 + 0.085}] $n0 [expr {$n0 + $wo}] 0.34 0.51
+gw::trim n [expr {$g5 + 0.135}] [expr {$g6 - 0.135}] $n0 [expr {$n0 + $wo}] [expr {$n0 + 0.06}] 0.51
+gw::trim p [expr {$c5 - 0.085}] [expr {$c5 + 0.085}] [expr {$p1 - $wk}] $p1 [expr {$p1 - $wk + 0.06}] 2.38
+gw::trim p [expr {$c7 - 0.085}] [expr {$c7 + 0.085}] [expr {$p1 - $wp}] $p1 [expr {$p1 - $wp + 0.06}] 2.38
 
-# DYN along row A, from the first input column to the output gate contact
-gw::row_li A [lindex [gw::sd $xa $L -1] 0] $xo_pad
+# heights: the DYN lane, then a low and a high row of gate contacts
+set lane 0.765
+set low [expr {$lane + 0.17 + [gw::r li_space]}]
+set high [expr {$low + 0.17 + 2 * [gw::r poly_licon_end] + [gw::r poly_space]}]
+set ntop [expr {$n0 + $wn}]
+set pbot [expr {$p1 - $wk}]
+
+# gate lines and contacts; MNO's contact clears the foot's diffusion corner by licon.14
+foreach x [list $g0 $g2] { gw::gate_line $x $L $ntop [expr {$high + 0.17}] }
+foreach x [list $g1 $g3] { gw::gate_line $x $L $ntop [expr {$low + 0.17}] }
+gw::gate_line $g4 $L $ntop $pbot
+gw::gate_line $g5 $L $ntop $pbot
+gw::gate_line $g6 $L [expr {$n0 + $wo}] [expr {$p1 - $wp}]
+set li_b [gw::pad $g0 $L [expr {$g0 - 0.085}] $high x]
+set li_a [gw::pad $g1 $L [expr {$g1 - 0.085}] $low x]
+set li_d [gw::pad $g2 $L [expr {$g2 - 0.085}] $high x]
+set li_c [gw::pad $g3 $L [expr {$g3 - 0.085}] $low x]
+set li_x [gw::pad $g4 $L [expr {$g4 - 0.085}] $high x]
+set li_clk [gw::pad $g5 $L [expr {$g5 - 0.085}] $low x]
+set dyn_y [expr {$ntop + [gw::r pc_ndiff]}]
+set li_dyn [gw::pad $g6 $L [expr {$g6 - 0.055}] $dyn_y x]
+
+# DYN on li1: the lane from the DYN contacts to MNO's gate contact
+foreach x [list $c0 $c2 $c4] { gw::rect li1 [expr {$x - 0.085}] 0.40 [expr {$x + 0.085}] [expr {$lane + 0.17}] }
+gw::rect li1 [expr {$c0 - 0.085}] $lane [lindex $li_dyn 0] [expr {$lane + 0.17}]
+gw::rect li1 [lindex $li_dyn 0] $lane [lindex $li_dyn 2] [lindex $li_dyn 3]
+
+# DYN from the lane to the MKP/MPRE drain on met1, clear of F's track
+set stub [expr {$high + 0.17 + [gw::r li_space]}]
+gw::rect li1 [expr {$c5 - 0.085}] $stub [expr {$c5 + 0.085}] [expr {$pbot + 0.06}]
+set xd 2.885
+gw::mcon $xd [expr {$lane + 0.085}]
+gw::mcon $c5 [expr {$stub + 0.085}]
+gw::rect met1 [expr {$xd - 0.115}] [expr {$lane - 0.06}] [expr {$xd + 0.115}] [expr {$stub + 0.085 + 0.115}]
+gw::rect met1 [expr {$c5 - 0.145}] [expr {$stub + 0.085 - 0.115}] [expr {$xd + 0.115}] [expr {$stub + 0.085 + 0.115}]
+
+# X on li1 from the keeper gate contact to MPO's drain; MNO's drain up to it on met1
+gw::rect li1 [lindex $li_x 0] $high [expr {$c7 + 0.085}] [expr {$high + 0.17}]
+gw::mcon $c7 0.50
+gw::mcon $c7 [expr {$high + 0.085}]
+gw::rect met1 [expr {$c7 - 0.145}] 0.385 [expr {$c7 + 0.145}] [expr {$high + 0.085 + 0.115}]
 
 # F on met1 over the nfets
-set yf 0.50
-gw::m1_track $yf [list [gw::sd_x $xa $L 1] [gw::sd_x $xc $L 1] [gw::sd_x $xx $L 1]]
+gw::m1_track 0.50 [list $c1 $c3 $c5]
 
-# X on met1 along row B, from the output column to X's gate contact
-lassign [gw::pad_at $xx -1 B] xpad ypad
-gw::m1_track $ypad [list $xpad [gw::sd_x $xo $L 1]]
+# rails
+gw::rect li1 [expr {$g5 + 0.135}] 0 [expr {$g6 - 0.135}] 0.30
+gw::rect li1 [expr {$c4 - 0.085}] 2.40 [expr {$c4 + 0.085}] [gw::f height]
+gw::rect li1 [expr {$g5 + 0.135}] 2.40 [expr {$g6 - 0.135}] [gw::f height]
 
-# pins: inputs, VGND VNB VPB VPWR, outputs
-gw::pin A 1 1 4 input
-gw::pin B 2 2 6 input
-gw::pin C 3 3 4 input
-gw::pin D 4 4 6 input
-gw::pin CLK 5 7 4 input
+# pins on the hd grid: inputs, VGND VNB VPB VPWR, outputs
+gw::rect li1 [lindex $li_b 0] $high 0.75 [expr {$high + 0.30}]
+gw::rect li1 [lindex $li_a 0] $low 1.20 [expr {$low + 0.17}]
+gw::rect li1 [lindex $li_d 0] $high 1.65 [expr {$high + 0.30}]
+gw::rect li1 [lindex $li_c 0] $low 2.10 [expr {$low + 0.17}]
+gw::rect li1 2.49 $low [lindex $li_clk 2] [expr {$low + 0.17}]
+gw::pin A 1 2 3 input
+gw::pin B 2 1 5 input
+gw::pin C 3 4 3 input
+gw::pin D 4 3 5 input
+gw::pin CLK 5 5 3 input
 gw::supply_pins 6 7 8 9
-gw::pin X 10 10 3 output
-# DYN's label on row A, in the gap between the input diffusion and the keeper's
-gw::net_label DYN [expr {[lindex [gw::diff_x $xd $L] 1] + 0.1375}] [expr {[gw::f row_a] + 0.085}]
+gw::pin X 10 7 6 output
+gw::net_label DYN 1.0 [expr {$lane + 0.085}]
