@@ -1,109 +1,166 @@
-# gw_tdp5_1 layout: five long-channel inverters into an XNOR, 24 unithd sites.
-# Floorplan, left to right:
-#   chain   inverters C1..C5 (L 0.30 um): VGND [in] out under VPWR [in] out; each gate
-#           contact in row A left of its gate; each output crosses the band in li1 right
-#           of its gate and runs along row A to the next gate contact. C5's output is B.
-#   xnor    five columns, each one nfet under one pfet:
-#           B1: VGND [B] M2   under NB [B] VPWR     (OAI B nfet, NAND B pfet)
-#           A1: M2 [A] VGND   under VPWR [A] P1     (OAI A nfet, OAI A pfet), contact in row B
-#           B2: VGND [B] M1   under P1 [B] Y        (NAND B nfet, OAI B pfet)
-#           A2: M1 [A] NB     under VPWR [A] NB     (NAND A nfet, NAND A pfet), NB crosses
-#           N:  M2 [NB] Y     under VPWR [NB] Y     (OAI NB nfet and pfet), Y crosses
-# Nets: B along row A in li1; A on met1 along row A's height from C1 to A2, up to A1's
-# contact in row B; NB along row A from A2 to N, and on met1 over the pfets to B1;
-# Y on met1 at 1.70 um from B2 to N; M2 on met1 over the nfets; M1 and P1 as li1 bridges.
+# gw_tdp5_1 layout in 19 unithd sites. The chain is two pairs of inverters sharing their
+# rails and a fifth on its own; the XNOR is one nfet strip VGND [B] M2 [A] VGND [B] M1 [A] NB
+# beside M2 [NB] Y, under NB [B] VPWR [A] P1 [B] Y beside NB [A] VPWR [NB] Y. Every contact
+# keeps one cut at its rail's side, so li1 lanes run across the devices: S routes and A in
+# the chain, B, A, NB and Y in the XNOR. Inverter outputs, B, M2 and NB cross on met1.
 
-set lc 0.30
-set wnc 0.42
-set wpc 0.59
-set L 0.15
+set size [dict create Lc 0.30 chain_n 0.42 chain_p 0.59 L 0.15 xnor_n 0.65 xnor_p 0.65]
+set Lc [dict get $size Lc]
+set L [dict get $size L]
+set wcn [dict get $size chain_n]
+set wcp [dict get $size chain_p]
+set wxn [dict get $size xnor_n]
+set wxp [dict get $size xnor_p]
 
-gw::cell_begin gw_tdp5_1 24
+dict set gw::frame ndiff_y0 0.235
+dict set gw::frame pdiff_y1 2.485
+gw::cell_begin gw_tdp5_1 19
 gw::frame
+set n0 [gw::f ndiff_y0]
+set p1 [gw::f pdiff_y1]
 
-# chain
-set xs {}
-set x 0.79
-foreach i {1 2 3 4 5} {
-    lappend xs $x
-    gw::nfet MN$i $x $wnc $lc
-    gw::pfet MP$i $x $wpc $lc
-    gw::gate_strap $x $lc $wnc $wpc
-    gw::gate_pad $x $lc -1 A
-    gw::to_rail $x $lc -1 $wnc VGND
-    gw::to_rail $x $lc -1 $wpc VPWR
-    gw::cross $x $lc 1 $wnc $wpc
-    set x [expr {$x + 1.155}]
+# columns
+set pair1 0.575
+set pair2 [expr {$pair1 + 2 * 0.59 + [gw::break_pitch $Lc $Lc] - 0.59}]
+set g5 [expr {$pair2 + 0.59 + [gw::break_pitch $Lc $Lc]}]
+set b1 [expr {$g5 + 0.295 + 0.565 + 0.22}]
+set a1 [expr {$b1 + 0.44}]
+set b2 [expr {$a1 + 0.44}]
+set a2 [expr {$b2 + [gw::break_pitch $L $L]}]
+set nb [expr {$a2 + [gw::break_pitch $L $L]}]
+
+# chain: pairs out [in] rail [in] out, then the fifth, rail [S4] B
+set chain {}
+foreach base [list $pair1 $pair2] i {1 3} {
+    gw::nfet MN$i $base $wcn $Lc
+    gw::pfet MP$i $base $wcp $Lc
+    gw::nfet MN[expr {$i + 1}] [expr {$base + 0.59}] $wcn $Lc
+    gw::pfet MP[expr {$i + 1}] [expr {$base + 0.59}] $wcp $Lc
+    lappend chain $base [expr {$base + 0.59}]
 }
-foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-    gw::row_li A [lindex [gw::sd $a $lc 1] 0] [expr {$b - [gw::r pad_gap] + [gw::r li_licon_end]}]
-}
+gw::nfet MN5 $g5 $wcn $Lc
+gw::pfet MP5 $g5 $wcp $Lc
+lappend chain $g5
 
 # xnor
-set xb1 [expr {[lindex $xs end] + 0.44 + 0.275 + 0.365}]
-set xa1 [expr {$xb1 + 1.005}]
-set xb2 [expr {$xa1 + 1.005}]
-set xa2 [expr {$xb2 + 1.005}]
-set xn  [expr {$xa2 + 1.005}]
+foreach {name x} [list MOB $b1 MOA $a1 MNB $b2 MNA $a2 MONB $nb] { gw::nfet $name $x $wxn $L }
+foreach {name x} [list MPB $b1 MPOA $a1 MPOB $b2 MPA $a2 MPONB $nb] { gw::pfet $name $x $wxp $L }
 
-gw::nfet MOB $xb1 0.42 $L
-gw::pfet MPB $xb1 0.65 $L
-gw::gate_strap $xb1 $L 0.42 0.65
-gw::gate_pad $xb1 $L -1 A
-gw::to_rail $xb1 $L -1 0.42 VGND
-gw::to_rail $xb1 $L 1 0.65 VPWR
+# M1 and P1 have no contact; MPA and MPONB share one VPWR diffusion
+proc plain {side x0 x1 y0 y1} {
+    if {$side eq "n"} { set diff ndiff; set cont ndiffc } else { set diff pdiff; set cont pdiffc }
+    gw::box $x0 [expr {$y0 - 0.02}] $x1 [expr {$y1 + 0.02}]
+    erase $cont
+    erase li1
+    gw::rect $diff $x0 $y0 $x1 $y1
+}
+plain n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 + $wxn}]
+plain p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $wxp}] $p1
+gw::rect pdiff [expr {$a2 + $L / 2.0}] [expr {$p1 - $wxp}] [expr {$nb - $L / 2.0}] $p1
 
-gw::nfet MOA $xa1 0.42 $L
-gw::pfet MPOA $xa1 0.56 $L
-gw::gate_strap $xa1 $L 0.42 0.56
-gw::gate_pad $xa1 $L -1 B
-gw::to_rail $xa1 $L 1 0.42 VGND
-gw::to_rail $xa1 $L -1 0.56 VPWR
-gw::bridge n $xb1 $L $xa1 $L 0.42
+# every remaining contact keeps one cut at its rail's side
+set cn {}
+set cp {}
+foreach x $chain { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.295}] $wcn; lappend cp [expr {$x + $s * 0.295}] $wcp } }
+foreach x [list $b1 $a1] { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.22}] $wxn } }
+lappend cn [expr {$a2 + 0.22}] $wxn [expr {$nb - 0.22}] $wxn [expr {$nb + 0.22}] $wxn
+foreach x [list [expr {$b1 - 0.22}] [expr {$b1 + 0.22}] [expr {$b2 + 0.22}] [expr {$a2 - 0.22}] \
+        [expr {$a2 + 0.22}] [expr {$nb - 0.22}] [expr {$nb + 0.22}]] { lappend cp $x $wxp }
+foreach {x w} [lsort -unique -stride 2 -real -index 0 $cn] {
+    gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $w}] 0.34 0.51
+}
+foreach {x w} [lsort -unique -stride 2 -real -index 0 $cp] {
+    gw::trim p [expr {$x - 0.085}] [expr {$x + 0.085}] [expr {$p1 - $w}] $p1 2.21 2.38
+}
 
-gw::nfet MNB $xb2 0.65 $L
-gw::pfet MPOB $xb2 0.90 $L
-gw::gate_strap $xb2 $L 0.65 0.90
-gw::gate_pad $xb2 $L -1 A
-gw::to_rail $xb2 $L -1 0.65 VGND
-gw::bridge p $xa1 $L $xb2 $L 0.56
+# rails
+foreach x [list [expr {$pair1 + 0.295}] [expr {$pair2 + 0.295}] [expr {$g5 - 0.295}] \
+        [expr {$b1 - 0.22}] [expr {$a1 + 0.22}]] {
+    gw::rect li1 [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.30
+}
+foreach x [list [expr {$pair1 + 0.295}] [expr {$pair2 + 0.295}] [expr {$g5 - 0.295}] \
+        [expr {$b1 + 0.22}] [expr {$a2 + 0.22}] [expr {$nb - 0.22}]] {
+    gw::rect li1 [expr {$x - 0.085}] 2.40 [expr {$x + 0.085}] [gw::f height]
+}
 
-gw::nfet MNA $xa2 0.65 $L
-gw::pfet MPA $xa2 0.65 $L
-gw::gate_strap $xa2 $L 0.65 0.65
-gw::gate_pad $xa2 $L -1 A
-gw::to_rail $xa2 $L -1 0.65 VPWR
-gw::bridge n $xb2 $L $xa2 $L 0.65
-gw::cross $xa2 $L 1 0.65 0.65
+# heights: chain rows, then the xnor's B, A and Y lanes
+set ha 0.85
+set hb 1.195
+set hc 1.54
+set xb 1.08
+set xa 1.425
+set xy 1.77
 
-gw::nfet MONB $xn 0.61 $L
-gw::pfet MPONB $xn 0.90 $L
-gw::gate_strap $xn $L 0.61 0.90
-gw::gate_pad $xn $L -1 A
-gw::to_rail $xn $L -1 0.90 VPWR
-gw::cross $xn $L 1 0.61 0.90
+# gate lines
+foreach x $chain { gw::gate_line $x $Lc [expr {$n0 + $wcn}] [expr {$p1 - $wcp}] }
+foreach x [list $b1 $a1 $b2 $a2 $nb] { gw::gate_line $x $L [expr {$n0 + $wxn}] [expr {$p1 - $wxp}] }
 
-# B along row A: C5's output to B1's and B2's gate contacts
-gw::row_li A [lindex [gw::sd [lindex $xs end] $lc 1] 0] [expr {$xb2 - [gw::r pad_gap] + [gw::r li_licon_end]}]
-# NB along row A: A2's crossing to N's gate contact
-gw::row_li A [lindex [gw::sd $xa2 $L 1] 0] [expr {$xn - [gw::r pad_gap] + [gw::r li_licon_end]}]
+# outputs of the chain: n and p joined on met1, a cut into the band where the route starts
+proc column {x yb} {
+    gw::mcon $x 0.50
+    gw::mcon $x 2.215
+    gw::mcon $x [expr {$yb + 0.085}]
+    gw::rect li1 [expr {$x - 0.085}] $yb [expr {$x + 0.085}] [expr {$yb + 0.17}]
+    gw::rect met1 [expr {$x - 0.145}] 0.385 [expr {$x + 0.145}] 2.33
+}
 
-# A on met1: C1's contact, A2's contact, and up to A1's contact in row B
-lassign [gw::pad_at [lindex $xs 0] -1 A] xa_c1 ya
-lassign [gw::pad_at $xa1 -1 B] xa_a1 ya_b
-lassign [gw::pad_at $xa2 -1 A] xa_a2 -
-gw::m1_track $ya [list $xa_c1 $xa_a2]
-gw::m1_track $ya_b [list $xa_a1]
-gw::m1_jog $xa_a1 $ya $ya_b
+# chain routes: each pair's first output to its second gate low, its second output onward high
+foreach base [list $pair1 $pair2] {
+    set c0 [expr {$base - 0.295}]
+    set c2 [expr {$base + 0.885}]
+    column $c0 $ha
+    column $c2 $hb
+    gw::pad [expr {$base + 0.59}] $Lc [expr {$base + 0.59 - 0.085}] $ha x
+    gw::rect li1 [expr {$c0 - 0.085}] $ha [expr {$base + 0.59 + 0.165}] [expr {$ha + 0.17}]
+    gw::pad $base $Lc [expr {$base - 0.085}] $hb x
+}
+gw::rect li1 [expr {$pair1 + 0.885 - 0.085}] $hb [expr {$pair2 + 0.165}] [expr {$hb + 0.17}]
+gw::pad $g5 $Lc [expr {$g5 - 0.085}] $hb x
+gw::rect li1 [expr {$pair2 + 0.885 - 0.085}] $hb [expr {$g5 + 0.165}] [expr {$hb + 0.17}]
 
-# NB on met1 over the pfets: B1's left contact to A2's crossing
-gw::m1_track 2.17 [list [gw::sd_x $xb1 $L -1] [gw::sd_x $xa2 $L 1]]
-# Y on met1 at 1.70 um: B2's right pfet contact to N's crossing
-gw::m1_track 1.70 [list [gw::sd_x $xb2 $L 1] [gw::sd_x $xn $L 1]]
-# M2 on met1 over the nfets: A1's left contact to N's left contact
-gw::m1_track 0.50 [list [gw::sd_x $xa1 $L -1] [gw::sd_x $xn $L -1]]
+# A: up from the first gate to a lane over the chain, down to the xnor's A row
+set kb [expr {$g5 + 0.295}]
+set f0 [expr {$b1 - 0.22}]
+set xj [expr {($kb + $f0) / 2.0}]
+gw::rect li1 [expr {$pair1 - 0.085}] $hb [expr {$pair1 + 0.085}] [expr {$hc + 0.17}]
+gw::rect li1 [expr {$pair1 - 0.085}] $hc [expr {$xj + 0.085}] [expr {$hc + 0.17}]
+gw::rect li1 [expr {$xj - 0.085}] $xa [expr {$xj + 0.085}] [expr {$hc + 0.17}]
+gw::rect li1 [expr {$xj - 0.085}] $xa [expr {$a2 + 0.165}] [expr {$xa + 0.17}]
+gw::pad $a1 $L [expr {$a1 - 0.10}] $xa x
+gw::pad $a2 $L [expr {$a2 - 0.085}] $xa x
+
+# B: the fifth output on met1, then low under the S4 contact and up to the xnor's B row
+column $kb $ha
+gw::rect li1 [expr {$kb - 0.085}] $ha [expr {$f0 + 0.085}] [expr {$ha + 0.17}]
+gw::rect li1 [expr {$f0 - 0.085}] $ha [expr {$f0 + 0.085}] [expr {$xb + 0.17}]
+gw::pad $b1 $L [expr {$b1 - 0.145}] $xb x
+gw::pad $b2 $L [expr {$b2 - 0.055}] $xb x
+gw::rect li1 [expr {$f0 - 0.085}] $xb [expr {$b2 + 0.195}] [expr {$xb + 0.17}]
+
+# M2 on met1 over the nfets
+gw::m1_track 0.50 [list [expr {$b1 + 0.22}] [expr {$nb - 0.22}]]
+
+# NB: MPB's and MPA's drains on met1 over the pfets, down to MNA's drain and on li1 to MONB's gate
+set f3r [expr {$a2 - 0.22}]
+set f4l [expr {$a2 + 0.22}]
+gw::mcon $f0 2.215
+gw::mcon $f3r 2.215
+gw::mcon $f4l [expr {$xb + 0.085}]
+gw::rect met1 [expr {$f0 - 0.145}] 2.10 [expr {$f4l + 0.115}] 2.33
+gw::rect met1 [expr {$f4l - 0.115}] [expr {$xb + 0.085 - 0.145}] [expr {$f4l + 0.115}] 2.33
+gw::rect li1 [expr {$f4l - 0.085}] 0.59 [expr {$f4l + 0.085}] [expr {$xb + 0.17}]
+set li_nb [gw::pad $nb $L [expr {$nb - 0.295}] $xb x]
+gw::rect li1 [expr {$f4l - 0.085}] $xb [lindex $li_nb 0] [expr {$xb + 0.17}]
+
+# Y: MPOB's drain down to a lane that joins MONB's drain and MPONB's
+set f3l [expr {$b2 + 0.22}]
+set f5 [expr {$nb + 0.22}]
+gw::rect li1 [expr {$f3l - 0.085}] $xy [expr {$f3l + 0.085}] 2.13
+gw::rect li1 [expr {$f3l - 0.085}] $xy 8.55 [expr {$xy + 0.17}]
+gw::rect li1 [expr {$f5 - 0.085}] 0.59 [expr {$f5 + 0.085}] 2.13
 
 # pins: inputs, VGND VNB VPB VPWR, outputs
-gw::pin A 1 1 3 input
+gw::rect li1 [expr {$pair1 - 0.085}] $hc 0.74 1.955
+gw::pin A 1 1 5 input
 gw::supply_pins 2 3 4 5
-gw::pin Y 6 23 3 output
+gw::pin Y 6 18 5 output
