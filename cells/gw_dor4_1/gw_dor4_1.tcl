@@ -9,10 +9,6 @@ set wo [dict get $size mno]
 set wk [dict get $size mkp]
 set wp [dict get $size mpo]
 
-# diffusion edges as hd's own, 0.105 um of poly end from the rails; contacts that are not
-# a rail's are cut back from the rails' li1 below
-dict set gw::frame ndiff_y0 0.235
-dict set gw::frame pdiff_y1 2.485
 gw::cell_begin gw_dor4_1 8
 gw::frame
 

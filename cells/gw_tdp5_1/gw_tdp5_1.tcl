@@ -12,8 +12,6 @@ set wcp [dict get $size chain_p]
 set wxn [dict get $size xnor_n]
 set wxp [dict get $size xnor_p]
 
-dict set gw::frame ndiff_y0 0.235
-dict set gw::frame pdiff_y1 2.485
 gw::cell_begin gw_tdp5_1 19
 gw::frame
 set n0 [gw::f ndiff_y0]
