@@ -1,10 +1,6 @@
-// gw_dor4_1: footed domino OR4 with a full keeper and an output inverter.
-// Behavioural model, hand-written. Specify delays come with Liberty (Order 4).
-//
-// Function: X = CLK & (A | B | C | D) while inputs only rise during CLK high.
-// Keeper: once X has risen in a CLK-high phase it stays high until CLK falls, also when
-// every input falls back low (the keeper nfet MKN holds DYN low). CLK low clears X.
-// Power-up: X = 0.
+// gw_dor4_1: X = CLK & (A | B | C | D), footed domino with a full keeper (hand-written
+// behavioural model). Once X has risen it holds until CLK falls, also when every input
+// has fallen back, as the keeper nfet holds DYN low.
 `timescale 1ns / 1ps
 `default_nettype none
 module gw_dor4_1 (

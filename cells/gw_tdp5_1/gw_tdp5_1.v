@@ -1,12 +1,4 @@
-// gw_tdp5_1: transition pulse generator, five long-channel inverters into an XNOR.
-// Behavioural model, hand-written. Specify delays come with Liberty (Order 4).
-//
-// Function: Y = XNOR(A, B), with B the chain's output, ~A delayed by PULSE_NS; Y pulses
-// high for PULSE_NS after each edge of A, rising or falling. An A pulse shorter than
-// PULSE_NS does not reach B.
-// PULSE_NS: 0.33 ns, the mean of the schematic's pulses at tt, 1.80 V, 5 fF on Y
-// (rising A 0.374 ns, falling A 0.278 ns; `ngspice -b benches/tdp5_pulse.sp`).
-// Power-up: B is unknown for PULSE_NS, then Y = 0.
+// gw_tdp5_1: Y pulses high on each edge of A (hand-written behavioural model)
 `timescale 1ns / 1ps
 `default_nettype none
 module gw_tdp5_1 (
@@ -19,11 +11,16 @@ module gw_tdp5_1 (
 `endif
     output wire Y
 );
-    parameter real PULSE_NS = 0.33;
-    // The chain: B is A inverted and delayed (an inertial delay, as the inverters are).
+    // Mean of the extracted cell's two pulses at tt_025C_1v80 with 5 fF on Y, 0.545 and
+    // 0.438 ns (benches/tdp5_pulse.sp). The inverters' delay is inertial, so a shorter
+    // pulse on A never reaches b.
+    parameter real PULSE_NS = 0.49;
+
+    // chain
     wire b;
     assign #(PULSE_NS) b = ~A;
-    // The XNOR.
+
+    // xnor
     assign Y = ~(A ^ b);
 endmodule
 `default_nettype wire
