@@ -153,9 +153,10 @@ run is wrong or void, and low for budgets and housekeeping.
      - An nfet and a pfet driven by one signal share a column and its gate contact, and a
        second row is used only where the column's widths add up to about 1.2 um or less.
        gw_dor4_1's input columns carry no pfet.
-     - cells/gw_dor4_1/gw_dor4_1.tcl, input columns without a pfet, checked by signoff's
-       drc and lvs in ``make test``. tests/test_frame_geometry.py,
-       test_row_b_fits_under_a_056_pfet_and_not_a_step_wider.
+     - cells/gw_dor4_1/gw_dor4_1.tcl: MKP, MPRE and MPO stand over the MKN, MFOOT and MNO
+       columns, each sharing its column's gate contact, and the input columns carry no pfet.
+       signoff's drc and lvs pass on it in ``make test``. tests/test_frame_geometry.py
+       holds the pitch procs to hand values.
    * - D2
      - With ``vectors`` signoff simulates no constraint, so a characteriser that bisects
        setup at the rising CLK edge, or swaps setup and hold, writes a Liberty that every
@@ -172,8 +173,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - high
      - MKN stays, and the hold row measures both starts (DYN high, and DYN low after the
        input falls) and reports the lesser, as the second review's case 3 asks.
-     - ``ngspice -b benches/dor4_keeper_low.sp``, both starts, 10 ms. Study row
-       dor4_hold not built yet, Order 10.
+     - ``ngspice -b benches/dor4_keeper_low.sp`` at 2e327bc: DYN stays in its band for
+       10000 us from both starts at tt_025C_1v80 and ss_100C_1v60. Study row dor4_hold
+       not built yet, Order 10.
    * - D4
      - gw_ditd_1's Liberty had RESET arcs only, though ERROR rises on a D change in CLK
        high and falls on an on-time D change in CLK low, so signoff's liberty check fails
@@ -199,8 +201,12 @@ run is wrong or void, and low for budgets and housekeeping.
      - tdtb_hold and dor4_hold require 10 ms with the clock stopped, each node within 20%
        of VDD of its rail, from both starts, and the quiet span runs at tmax 1 us.
        Leakage figures come from ngspice only.
-     - ``ngspice -b benches/dor4_keeper_low.sp``, both starts, 10 ms. tdtb_hold,
-       dor4_hold and keeper_removed not built yet, Order 10.
+     - ``ngspice -b benches/dor4_keeper_low.sp`` at 2e327bc: a copy of gw_dor4_1 without
+       MKN leaves the band after 2264 us at tt_025C_1v80, but at ss_100C_1v60 its DYN
+       rises to 40 mV in 10 ms and stays in the band, so this bench tells a missing MKN
+       at tt only. The deck sets gmin to 1e-15 S because ngspice's default of 1e-12 S
+       leaks as much as the devices. tdtb_hold, dor4_hold and keeper_removed not built
+       yet, Order 10.
    * - second review, case 1
      - A RESET pulse in CLK high clears a fresh error in gw_ditd_1 before gw_dor4_1
        captures it, because RESET wins over a write.
@@ -226,8 +232,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - The cell keeps MKN, an nfet_01v8 from DYN to the foot node F gated by X, which holds
        DYN low while X is high. It meets VGND only through the foot, so it does not fight
        the precharge.
-     - ``ngspice -b benches/dor4_keeper_low.sp``, both starts, 10 ms. Study row dor4_hold
-       not built yet, Order 10.
+     - ``ngspice -b benches/dor4_keeper_low.sp`` at 2e327bc: with MKN, DYN stays in its
+       band for 10000 us from both starts at both corners. Study row dor4_hold not built
+       yet, Order 10.
    * - second review, case 4
      - The ditd_margin bench measures only the write of 1, so a cell whose write of 0
        needs a longer pulse gets a margin that is too large.

@@ -275,6 +275,16 @@ proc gw::trim {side x0 x1 d0 d1 y0 y1} {
     gw::rect li1 $x0 [expr {$y0 - $e}] $x1 [expr {$y1 + $e}]
 }
 
+# Diffusion with no contact between two series gates, from x0 to x1 and y0 to y1, where no
+# wire needs the node: gencell's contacts there are removed.
+proc gw::uncontact {side x0 x1 y0 y1} {
+    if {$side eq "n"} { set diff ndiff; set cont ndiffc } else { set diff pdiff; set cont pdiffc }
+    gw::box $x0 [expr {$y0 - 0.02}] $x1 [expr {$y1 + 0.02}]
+    erase $cont
+    erase li1
+    gw::rect $diff $x0 $y0 $x1 $y1
+}
+
 # gate contact at licon corner (cx, cy), returning its li1 box
 proc gw::pad {xg l cx cy enc} {
     set c [gw::r licon]

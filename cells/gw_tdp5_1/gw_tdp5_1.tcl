@@ -45,15 +45,8 @@ foreach {name x} [list MOB $b1 MOA $a1 MNB $b2 MNA $a2 MONB $nb] { gw::nfet $nam
 foreach {name x} [list MPB $b1 MPOA $a1 MPOB $b2 MPA $a2 MPONB $nb] { gw::pfet $name $x $wxp $L }
 
 # M1 and P1 have no contact; MPA and MPONB share one VPWR diffusion
-proc plain {side x0 x1 y0 y1} {
-    if {$side eq "n"} { set diff ndiff; set cont ndiffc } else { set diff pdiff; set cont pdiffc }
-    gw::box $x0 [expr {$y0 - 0.02}] $x1 [expr {$y1 + 0.02}]
-    erase $cont
-    erase li1
-    gw::rect $diff $x0 $y0 $x1 $y1
-}
-plain n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 + $wxn}]
-plain p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $wxp}] $p1
+gw::uncontact n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 + $wxn}]
+gw::uncontact p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $wxp}] $p1
 gw::rect pdiff [expr {$a2 + $L / 2.0}] [expr {$p1 - $wxp}] [expr {$nb - $L / 2.0}] $p1
 
 # every remaining contact keeps one cut at its rail's side

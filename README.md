@@ -7,15 +7,38 @@ sky130_fd_pr devices made by magic::gencell; no kit layout is copied.
 
 ## Cells
 
-| cell | function | state |
-|---|---|---|
-| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | drawn; drc, abutment, lvs, lef, original, pex, rebuilt pass |
-| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | drawn; drc, abutment, lvs, lef, original, pex, rebuilt, logic pass |
-| gw_tdtb_1, gw_ditd_1 | the two detectors | not built (signoff/pending) |
+| cell | function | sites | area | state |
+|---|---|---|---|---|
+| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt pass |
+| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt, logic pass |
+| gw_tdtb_1, gw_ditd_1 | the two detectors | | | not built (signoff/pending) |
+
+Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2). No hd
+cell has gw_tdp5_1's function, and sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2). The
+areas are signoff's CELL.area_um2 from `signoff run signoff/guard_window.toml` at 2e327bc, and
+the sites the LEF's SIZE. The cells were 24 and 12 sites before neighbouring devices shared
+their diffusion.
 
 Each cell has its folder cells/CELL/: CELL.tcl (layout source), CELL.cdl (hand-written
 schematic, hd port order), CELL.v (Verilog model), CELL.lef (generated, committed copy).
 layout/gw_layout.tcl holds the frame and drawing procs; yield/rules.tsv the yield-rule table.
+
+## Bench figures
+
+`make benches` runs the decks of benches/ on the netlists that `signoff extract` writes, at
+tt_025C_1v80 and ss_100C_1v60. These figures are from that run at 2e327bc.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| gw_dor4_1 CLK to X rise, 3.4 fF, 0.0531 ns input slew | 200 ps | 333 ps |
+| sky130_fd_sc_hd__or4_1 A to X rise in the same deck | 87.6 ps | 127.7 ps |
+| gw_dor4_1 A capacitance over or4_1's, charge over swing | 0.979 | 0.996 |
+| gw_dor4_1 input level on all four inputs that lifts X past VDD/2 | 0.98 V | 0.95 V |
+| gw_dor4_1 hold with the clock stopped, lesser of the two starts, capped at 10 ms | 10000 us | 10000 us |
+| gw_tdp5_1 pulse after a rising and a falling A, 5 fF on Y | 545, 438 ps | 861, 690 ps |
+| gw_tdp5_1 pulse peak after a falling A | 1.755 V | 1.575 V |
+
+gw_dor4_1's rise misses its target of 1.4 times or4_1's; signoff/pending gives the reason.
 
 ## Set-up
 
@@ -51,19 +74,20 @@ on PATH, and runs `make test`.
 
 ## CI time
 
-Measured on 2026-12-19 at commit 'README: what the library is, set-up, tools, CI time', in a
-clean clone (`git clone . /tmp/x`), each step timed alone with /usr/bin/time; the 2-core
-column ran under `taskset -c 0,1`.
+Measured on 2026-12-19 at 2e327bc in clean clones (`git clone . /tmp/x`), each step timed alone
+with /usr/bin/time and an empty HOME; the 2-core column ran under `taskset -c 0,1`.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| cells (two Magic runs) | `make -j8 cells` / `make -j2 cells` | 0.6 s | 0.6 s |
-| signoff, whole run (drc 5 s, abutment 8 s, logic 9 s, others under 2 s each, side by side) | `signoff run signoff/guard_window.toml` | 7.4 s | 10.8 s |
-| pytest (16 tests) | `python3 -m pytest -q tests` | 0.9 s | 0.9 s |
-| CI, whole, with apt-get and pip | `HOME=$(mktemp -d) bash .ci/run` | 14 s | not run |
+| cells (two Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.0 s | 0.9 s |
+| test environment, first run only | `make build/venv/requirements.txt` | 7.5 s | not run |
+| signoff, whole run | `signoff run signoff/guard_window.toml` | 9.2 s | 15.3 s |
+| pytest (21 tests) | `build/venv/bin/python -m pytest -q tests` | 5.0 s | 4.8 s |
+| CI, whole, with apt-get and the test environment | `bash .ci/run` | 27 s | 31 s |
+| benches, not in CI | `make benches` | 134 s | not run |
 
-Extraction, characterisation, routing and the study are not built yet; each item that adds
-one renews this table.
+Characterisation, routing and the study are not built yet; each item that adds one renews this
+table.
 
 ## Pending
 
