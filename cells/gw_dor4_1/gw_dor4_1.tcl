@@ -1,6 +1,5 @@
-# gw_dor4_1 layout in 8 unithd sites. One nfet strip: DYN [B] F [A] DYN [D] F [C] DYN [MKN] F
-# [MFOOT] VGND [MNO] X, with MKP, MPRE and MPO over the last three columns. DYN runs on li1
-# above the nfets, X on li1 below the pfets, F on met1 over the nfets.
+# nfets: DYN [B] F [A] DYN [D] F [C] DYN [MKN] F [MFOOT] VGND [MNO] X
+# pfets over the last three columns: VPWR [MKP] DYN [MPRE] VPWR [MPO] X
 
 set size [dict create L 0.15 input 0.48 mno 0.45 mkp 0.42 mpre 0.42 mpo 0.96]
 set L [dict get $size L]
@@ -51,7 +50,7 @@ set high [expr {$low + 0.17 + 2 * [gw::r poly_licon_end] + [gw::r poly_space]}]
 set ntop [expr {$n0 + $wn}]
 set pbot [expr {$p1 - $wk}]
 
-# gate lines and contacts; MNO's contact clears the foot's diffusion corner by licon.14
+# gate lines and contacts
 foreach x [list $g0 $g2] { gw::gate_line $x $L $ntop [expr {$high + 0.17}] }
 foreach x [list $g1 $g3] { gw::gate_line $x $L $ntop [expr {$low + 0.17}] }
 gw::gate_line $g4 $L $ntop $pbot
@@ -63,6 +62,7 @@ set li_d [gw::pad $g2 $L [expr {$g2 - 0.085}] $high x]
 set li_c [gw::pad $g3 $L [expr {$g3 - 0.085}] $low x]
 set li_x [gw::pad $g4 $L [expr {$g4 - 0.085}] $high x]
 set li_clk [gw::pad $g5 $L [expr {$g5 - 0.085}] $low x]
+# MNO's contact sits right of its gate and above the foot's diffusion corner (licon.14).
 set dyn_y [expr {$ntop + [gw::r pc_ndiff]}]
 set li_dyn [gw::pad $g6 $L [expr {$g6 - 0.055}] $dyn_y x]
 
@@ -80,7 +80,7 @@ gw::mcon $c5 [expr {$stub + 0.085}]
 gw::rect met1 [expr {$xd - 0.115}] [expr {$lane - 0.06}] [expr {$xd + 0.115}] [expr {$stub + 0.085 + 0.115}]
 gw::rect met1 [expr {$c5 - 0.145}] [expr {$stub + 0.085 - 0.115}] [expr {$xd + 0.115}] [expr {$stub + 0.085 + 0.115}]
 
-# X on li1 from the keeper gate contact to MPO's drain; MNO's drain up to it on met1
+# X on li1 from the keeper gate contact to MPO's drain, MNO's drain up to it on met1
 gw::rect li1 [lindex $li_x 0] $high [expr {$c7 + 0.085}] [expr {$high + 0.17}]
 gw::mcon $c7 0.50
 gw::mcon $c7 [expr {$high + 0.085}]

@@ -1,8 +1,7 @@
-# gw_tdp5_1 layout in 19 unithd sites. The chain is two pairs of inverters sharing their
-# rails and a fifth on its own; the XNOR is one nfet strip VGND [B] M2 [A] VGND [B] M1 [A] NB
-# beside M2 [NB] Y, under NB [B] VPWR [A] P1 [B] Y beside NB [A] VPWR [NB] Y. Every contact
-# keeps one cut at its rail's side, so li1 lanes run across the devices: S routes and A in
-# the chain, B, A, NB and Y in the XNOR. Inverter outputs, B, M2 and NB cross on met1.
+# chain: out [in] rail [in] out twice, then rail [S4] B
+# xnor nfets: VGND [B] M2 [A] VGND [B] M1 [A] NB, then M2 [NB] Y
+# xnor pfets: NB [B] VPWR [A] P1 [B] Y, then NB [A] VPWR [NB] Y
+# Every contact keeps one cut at its rail's side, so that li1 lanes can cross the devices.
 
 set size [dict create Lc 0.30 chain_n 0.42 chain_p 0.59 L 0.15 xnor_n 0.65 xnor_p 0.65]
 set Lc [dict get $size Lc]
@@ -44,7 +43,7 @@ lappend chain $g5
 foreach {name x} [list MOB $b1 MOA $a1 MNB $b2 MNA $a2 MONB $nb] { gw::nfet $name $x $wxn $L }
 foreach {name x} [list MPB $b1 MPOA $a1 MPOB $b2 MPA $a2 MPONB $nb] { gw::pfet $name $x $wxp $L }
 
-# M1 and P1 have no contact; MPA and MPONB share one VPWR diffusion
+# M1 and P1 without contacts, one VPWR diffusion for MPA and MPONB
 gw::uncontact n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 + $wxn}]
 gw::uncontact p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $wxp}] $p1
 gw::rect pdiff [expr {$a2 + $L / 2.0}] [expr {$p1 - $wxp}] [expr {$nb - $L / 2.0}] $p1
