@@ -2,11 +2,7 @@
 # pfets over the last three columns: VPWR [MKP] DYN [MPRE] VPWR [MPO] X
 
 set size [dict create L 0.15 input 0.48 mno 0.45 mkp 0.42 mpre 0.42 mpo 0.96]
-set L [dict get $size L]
-set wn [dict get $size input]
-set wo [dict get $size mno]
-set wk [dict get $size mkp]
-set wp [dict get $size mpo]
+dict with size {}
 
 gw::cell_begin gw_dor4_1 8
 gw::frame
@@ -27,35 +23,35 @@ lassign $c c0 c1 c2 c3 c4 c5 c6 c7
 # devices
 set n0 [gw::f ndiff_y0]
 set p1 [gw::f pdiff_y1]
-foreach {name x} [list MB $g0 MA $g1 MD $g2 MC $g3 MKN $g4 MFOOT $g5] { gw::nfet $name $x $wn $L }
-gw::nfet MNO $g6 $wo $L
-gw::pfet MKP $g4 $wk $L
-gw::pfet MPRE $g5 $wk $L
-gw::pfet MPO $g6 $wp $L
-gw::step n $g5 $L $wn $g6 $L $wo
-gw::step p $g5 $L $wk $g6 $L $wp
+foreach {name x} [list MB $g0 MA $g1 MD $g2 MC $g3 MKN $g4 MFOOT $g5] { gw::nfet $name $x $input $L }
+gw::nfet MNO $g6 $mno $L
+gw::pfet MKP $g4 $mkp $L
+gw::pfet MPRE $g5 $mpre $L
+gw::pfet MPO $g6 $mpo $L
+gw::step n $g5 $L $input $g6 $L $mno
+gw::step p $g5 $L $mpre $g6 $L $mpo
 
 # contacts cut back from the rails' li1: DYN, F and X, and VGND's under the DYN lane
-foreach x [list $c0 $c2 $c4] { gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $wn}] 0.34 [expr {$n0 + $wn - 0.06}] }
-foreach x [list $c1 $c3 $c5] { gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $wn}] 0.34 0.51 }
-gw::trim n [expr {$c7 - 0.085}] [expr {$c7 + 0.085}] $n0 [expr {$n0 + $wo}] 0.34 0.51
-gw::trim n [expr {$g5 + 0.135}] [expr {$g6 - 0.135}] $n0 [expr {$n0 + $wo}] [expr {$n0 + 0.06}] 0.51
-gw::trim p [expr {$c5 - 0.085}] [expr {$c5 + 0.085}] [expr {$p1 - $wk}] $p1 [expr {$p1 - $wk + 0.06}] 2.38
-gw::trim p [expr {$c7 - 0.085}] [expr {$c7 + 0.085}] [expr {$p1 - $wp}] $p1 [expr {$p1 - $wp + 0.06}] 2.38
+foreach x [list $c0 $c2 $c4] { gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $input}] 0.34 [expr {$n0 + $input - 0.06}] }
+foreach x [list $c1 $c3 $c5] { gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $input}] 0.34 0.51 }
+gw::trim n [expr {$c7 - 0.085}] [expr {$c7 + 0.085}] $n0 [expr {$n0 + $mno}] 0.34 0.51
+gw::trim n [expr {$g5 + 0.135}] [expr {$g6 - 0.135}] $n0 [expr {$n0 + $mno}] [expr {$n0 + 0.06}] 0.51
+gw::trim p [expr {$c5 - 0.085}] [expr {$c5 + 0.085}] [expr {$p1 - $mkp}] $p1 [expr {$p1 - $mkp + 0.06}] 2.38
+gw::trim p [expr {$c7 - 0.085}] [expr {$c7 + 0.085}] [expr {$p1 - $mpo}] $p1 [expr {$p1 - $mpo + 0.06}] 2.38
 
 # heights: the DYN lane, then a low and a high row of gate contacts
 set lane 0.765
 set low [expr {$lane + 0.17 + [gw::r li_space]}]
 set high [expr {$low + 0.17 + 2 * [gw::r poly_licon_end] + [gw::r poly_space]}]
-set ntop [expr {$n0 + $wn}]
-set pbot [expr {$p1 - $wk}]
+set ntop [expr {$n0 + $input}]
+set pbot [expr {$p1 - $mkp}]
 
 # gate lines and contacts
 foreach x [list $g0 $g2] { gw::gate_line $x $L $ntop [expr {$high + 0.17}] }
 foreach x [list $g1 $g3] { gw::gate_line $x $L $ntop [expr {$low + 0.17}] }
 gw::gate_line $g4 $L $ntop $pbot
 gw::gate_line $g5 $L $ntop $pbot
-gw::gate_line $g6 $L [expr {$n0 + $wo}] [expr {$p1 - $wp}]
+gw::gate_line $g6 $L [expr {$n0 + $mno}] [expr {$p1 - $mpo}]
 set li_b [gw::pad $g0 $L [expr {$g0 - 0.085}] $high x]
 set li_a [gw::pad $g1 $L [expr {$g1 - 0.085}] $low x]
 set li_d [gw::pad $g2 $L [expr {$g2 - 0.085}] $high x]

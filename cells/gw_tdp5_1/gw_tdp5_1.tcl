@@ -3,13 +3,8 @@
 # xnor pfets: NB [B] VPWR [A] P1 [B] Y, then NB [A] VPWR [NB] Y
 # Every contact keeps one cut at its rail's side, so that li1 lanes can cross the devices.
 
-set size [dict create Lc 0.30 chain_n 0.42 chain_p 0.59 L 0.15 xnor_n 0.65 xnor_p 0.65]
-set Lc [dict get $size Lc]
-set L [dict get $size L]
-set wcn [dict get $size chain_n]
-set wcp [dict get $size chain_p]
-set wxn [dict get $size xnor_n]
-set wxp [dict get $size xnor_p]
+set size [dict create chain_l 0.30 chain_n 0.42 chain_p 0.59 L 0.15 xnor_n 0.65 xnor_p 0.65]
+dict with size {}
 
 gw::cell_begin gw_tdp5_1 19
 gw::frame
@@ -18,8 +13,8 @@ set p1 [gw::f pdiff_y1]
 
 # columns
 set pair1 0.575
-set pair2 [expr {$pair1 + 2 * 0.59 + [gw::break_pitch $Lc $Lc] - 0.59}]
-set g5 [expr {$pair2 + 0.59 + [gw::break_pitch $Lc $Lc]}]
+set pair2 [expr {$pair1 + 2 * 0.59 + [gw::break_pitch $chain_l $chain_l] - 0.59}]
+set g5 [expr {$pair2 + 0.59 + [gw::break_pitch $chain_l $chain_l]}]
 set b1 [expr {$g5 + 0.295 + 0.565 + 0.22}]
 set a1 [expr {$b1 + 0.44}]
 set b2 [expr {$a1 + 0.44}]
@@ -29,33 +24,33 @@ set nb [expr {$a2 + [gw::break_pitch $L $L]}]
 # chain: pairs out [in] rail [in] out, then the fifth, rail [S4] B
 set chain {}
 foreach base [list $pair1 $pair2] i {1 3} {
-    gw::nfet MN$i $base $wcn $Lc
-    gw::pfet MP$i $base $wcp $Lc
-    gw::nfet MN[expr {$i + 1}] [expr {$base + 0.59}] $wcn $Lc
-    gw::pfet MP[expr {$i + 1}] [expr {$base + 0.59}] $wcp $Lc
+    gw::nfet MN$i $base $chain_n $chain_l
+    gw::pfet MP$i $base $chain_p $chain_l
+    gw::nfet MN[expr {$i + 1}] [expr {$base + 0.59}] $chain_n $chain_l
+    gw::pfet MP[expr {$i + 1}] [expr {$base + 0.59}] $chain_p $chain_l
     lappend chain $base [expr {$base + 0.59}]
 }
-gw::nfet MN5 $g5 $wcn $Lc
-gw::pfet MP5 $g5 $wcp $Lc
+gw::nfet MN5 $g5 $chain_n $chain_l
+gw::pfet MP5 $g5 $chain_p $chain_l
 lappend chain $g5
 
 # xnor
-foreach {name x} [list MOB $b1 MOA $a1 MNB $b2 MNA $a2 MONB $nb] { gw::nfet $name $x $wxn $L }
-foreach {name x} [list MPB $b1 MPOA $a1 MPOB $b2 MPA $a2 MPONB $nb] { gw::pfet $name $x $wxp $L }
+foreach {name x} [list MOB $b1 MOA $a1 MNB $b2 MNA $a2 MONB $nb] { gw::nfet $name $x $xnor_n $L }
+foreach {name x} [list MPB $b1 MPOA $a1 MPOB $b2 MPA $a2 MPONB $nb] { gw::pfet $name $x $xnor_p $L }
 
 # M1 and P1 without contacts, one VPWR diffusion for MPA and MPONB
-gw::uncontact n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 + $wxn}]
-gw::uncontact p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $wxp}] $p1
-gw::rect pdiff [expr {$a2 + $L / 2.0}] [expr {$p1 - $wxp}] [expr {$nb - $L / 2.0}] $p1
+gw::uncontact n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 + $xnor_n}]
+gw::uncontact p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $xnor_p}] $p1
+gw::rect pdiff [expr {$a2 + $L / 2.0}] [expr {$p1 - $xnor_p}] [expr {$nb - $L / 2.0}] $p1
 
 # every remaining contact keeps one cut at its rail's side
 set cn {}
 set cp {}
-foreach x $chain { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.295}] $wcn; lappend cp [expr {$x + $s * 0.295}] $wcp } }
-foreach x [list $b1 $a1] { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.22}] $wxn } }
-lappend cn [expr {$a2 + 0.22}] $wxn [expr {$nb - 0.22}] $wxn [expr {$nb + 0.22}] $wxn
+foreach x $chain { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.295}] $chain_n; lappend cp [expr {$x + $s * 0.295}] $chain_p } }
+foreach x [list $b1 $a1] { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.22}] $xnor_n } }
+lappend cn [expr {$a2 + 0.22}] $xnor_n [expr {$nb - 0.22}] $xnor_n [expr {$nb + 0.22}] $xnor_n
 foreach x [list [expr {$b1 - 0.22}] [expr {$b1 + 0.22}] [expr {$b2 + 0.22}] [expr {$a2 - 0.22}] \
-        [expr {$a2 + 0.22}] [expr {$nb - 0.22}] [expr {$nb + 0.22}]] { lappend cp $x $wxp }
+        [expr {$a2 + 0.22}] [expr {$nb - 0.22}] [expr {$nb + 0.22}]] { lappend cp $x $xnor_p }
 foreach {x w} [lsort -unique -stride 2 -real -index 0 $cn] {
     gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $w}] 0.34 0.51
 }
@@ -82,8 +77,8 @@ set xa 1.425
 set xy 1.77
 
 # gate lines
-foreach x $chain { gw::gate_line $x $Lc [expr {$n0 + $wcn}] [expr {$p1 - $wcp}] }
-foreach x [list $b1 $a1 $b2 $a2 $nb] { gw::gate_line $x $L [expr {$n0 + $wxn}] [expr {$p1 - $wxp}] }
+foreach x $chain { gw::gate_line $x $chain_l [expr {$n0 + $chain_n}] [expr {$p1 - $chain_p}] }
+foreach x [list $b1 $a1 $b2 $a2 $nb] { gw::gate_line $x $L [expr {$n0 + $xnor_n}] [expr {$p1 - $xnor_p}] }
 
 # outputs of the chain: n and p joined on met1, a cut into the band where the route starts
 proc column {x yb} {
@@ -100,12 +95,12 @@ foreach base [list $pair1 $pair2] {
     set c2 [expr {$base + 0.885}]
     column $c0 $ha
     column $c2 $hb
-    gw::pad [expr {$base + 0.59}] $Lc [expr {$base + 0.59 - 0.085}] $ha x
+    gw::pad [expr {$base + 0.59}] $chain_l [expr {$base + 0.59 - 0.085}] $ha x
     gw::rect li1 [expr {$c0 - 0.085}] $ha [expr {$base + 0.59 + 0.165}] [expr {$ha + 0.17}]
-    gw::pad $base $Lc [expr {$base - 0.085}] $hb x
+    gw::pad $base $chain_l [expr {$base - 0.085}] $hb x
 }
 gw::rect li1 [expr {$pair1 + 0.885 - 0.085}] $hb [expr {$pair2 + 0.165}] [expr {$hb + 0.17}]
-gw::pad $g5 $Lc [expr {$g5 - 0.085}] $hb x
+gw::pad $g5 $chain_l [expr {$g5 - 0.085}] $hb x
 gw::rect li1 [expr {$pair2 + 0.885 - 0.085}] $hb [expr {$g5 + 0.165}] [expr {$hb + 0.17}]
 
 # A: up from the first gate to a lane over the chain, down to the xnor's A row
