@@ -261,9 +261,10 @@ proc gw::step {side xa la wa xb lb wb} {
     }
 }
 
-# Contact cut back to y0..y1, the rest plain diffusion. A contact keeps one cut at its
-# rail's side so that li1 lanes can cross above the nfets and below the pfets.
-proc gw::trim {side x0 x1 d0 d1 y0 y1} {
+# Contact cut back to y0..y1, the rest plain diffusion, so that li1 lanes can cross the
+# devices. Its li1 reaches 0.08 um past the cuts in y, or in x where enc is x, for a contact
+# of two cuts whose li1 would come too near a rail or lane if it went on in y.
+proc gw::trim {side x0 x1 d0 d1 y0 y1 {enc y}} {
     if {$side eq "n"} { set diff ndiff; set cont ndiffc } else { set diff pdiff; set cont pdiffc }
     set e [gw::r li_licon]
     set s [expr {$e - [gw::r licon_diff_end]}]
@@ -272,7 +273,11 @@ proc gw::trim {side x0 x1 d0 d1 y0 y1} {
     erase li1
     gw::rect $diff $x0 $d0 $x1 $d1
     gw::rect $cont $x0 $y0 $x1 $y1
-    gw::rect li1 $x0 [expr {$y0 - $e}] $x1 [expr {$y1 + $e}]
+    switch -- $enc {
+        y { gw::rect li1 $x0 [expr {$y0 - $e}] $x1 [expr {$y1 + $e}] }
+        x { gw::rect li1 [expr {$x0 - $e}] $y0 [expr {$x1 + $e}] $y1 }
+        default { error "gw::trim: enc is x or y" }
+    }
 }
 
 # Diffusion with no contact between two series gates, from x0 to x1 and y0 to y1, where no

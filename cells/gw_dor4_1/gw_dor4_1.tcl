@@ -80,7 +80,8 @@ gw::rect met1 [expr {$c5 - 0.145}] [expr {$stub + 0.085 - 0.115}] [expr {$xd + 0
 gw::rect li1 [lindex $li_x 0] $high [expr {$c7 + 0.085}] [expr {$high + 0.17}]
 gw::mcon $c7 0.50
 gw::mcon $c7 [expr {$high + 0.085}]
-gw::rect met1 [expr {$c7 - 0.145}] 0.385 [expr {$c7 + 0.145}] [expr {$high + 0.085 + 0.115}]
+gw::mcon $c7 [expr {$high + 0.445}]
+gw::rect met1 [expr {$c7 - 0.145}] 0.385 [expr {$c7 + 0.145}] [expr {$high + 0.445 + 0.115}]
 
 # F on met1 over the nfets
 gw::m1_track 0.50 [list $c1 $c3 $c5]

@@ -1,7 +1,9 @@
 # chain: out [in] rail [in] out twice, then rail [S4] B
 # xnor nfets: VGND [B] M2 [A] VGND [B] M1 [A] NB, then M2 [NB] Y
 # xnor pfets: NB [B] VPWR [A] P1 [B] Y, then NB [A] VPWR [NB] Y
-# Every contact keeps one cut at its rail's side, so that li1 lanes can cross the devices.
+# Contacts have two cuts where li1 over them keeps its spacing. The chain nfets' contacts, and
+# those where li1 for two would come too near the A pin, a lane or the next contact, keep one
+# cut at their rail's side.
 
 set size [dict create chain_l 0.30 chain_n 0.42 chain_p 0.59 L 0.15 xnor_n 0.65 xnor_p 0.65]
 dict with size {}
@@ -43,19 +45,51 @@ gw::uncontact n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 +
 gw::uncontact p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $xnor_p}] $p1
 gw::rect pdiff [expr {$a2 + $L / 2.0}] [expr {$p1 - $xnor_p}] [expr {$nb - $L / 2.0}] $p1
 
-# every remaining contact keeps one cut at its rail's side
-set cn {}
-set cp {}
-foreach x $chain { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.295}] $chain_n; lappend cp [expr {$x + $s * 0.295}] $chain_p } }
-foreach x [list $b1 $a1] { foreach s {-1 1} { lappend cn [expr {$x + $s * 0.22}] $xnor_n } }
-lappend cn [expr {$a2 + 0.22}] $xnor_n [expr {$nb - 0.22}] $xnor_n [expr {$nb + 0.22}] $xnor_n
-foreach x [list [expr {$b1 - 0.22}] [expr {$b1 + 0.22}] [expr {$b2 + 0.22}] [expr {$a2 - 0.22}] \
-        [expr {$a2 + 0.22}] [expr {$nb - 0.22}] [expr {$nb + 0.22}]] { lappend cp $x $xnor_p }
-foreach {x w} [lsort -unique -stride 2 -real -index 0 $cn] {
-    gw::trim n [expr {$x - 0.085}] [expr {$x + 0.085}] $n0 [expr {$n0 + $w}] 0.34 0.51
+# contact at x on a device w wide: one cut at the rail's side, or two cuts with li1 wide
+# in x, or two cuts with li1 tall in y where li1 is the rail's own net
+proc contact {side kind x w} {
+    set x0 [expr {$x - 0.085}]
+    set x1 [expr {$x + 0.085}]
+    if {$side eq "n"} {
+        set d0 [gw::f ndiff_y0]
+        set d1 [expr {$d0 + $w}]
+        set one {0.34 0.51}
+        set two [list [expr {$d0 + 0.04}] [expr {$d0 + 0.55}]]
+    } else {
+        set d1 [gw::f pdiff_y1]
+        set d0 [expr {$d1 - $w}]
+        set one {2.21 2.38}
+        set two [list [expr {$d1 - 0.55}] [expr {$d1 - 0.04}]]
+    }
+    switch $kind {
+        one { gw::trim $side $x0 $x1 $d0 $d1 {*}$one }
+        tall { gw::trim $side $x0 $x1 $d0 $d1 {*}$two }
+        wide { gw::trim $side $x0 $x1 $d0 $d1 {*}$two x }
+    }
 }
-foreach {x w} [lsort -unique -stride 2 -real -index 0 $cp] {
-    gw::trim p [expr {$x - 0.085}] [expr {$x + 0.085}] [expr {$p1 - $w}] $p1 2.21 2.38
+
+# chain contacts
+# The nfets are too narrow for two cuts, and the pfets' first output and first rail keep one
+# because the A pin comes near below them.
+set chain_x {}
+foreach base [list $pair1 $pair2] {
+    lappend chain_x [expr {$base - 0.295}] [expr {$base + 0.295}] [expr {$base + 0.885}]
+}
+lappend chain_x [expr {$g5 - 0.295}] [expr {$g5 + 0.295}]
+foreach x $chain_x { contact n one $x $chain_n }
+foreach x [lrange $chain_x 0 1] { contact p one $x $chain_p }
+foreach x [lrange $chain_x 2 end] { contact p wide $x $chain_p }
+
+# xnor contacts
+# One cut stays on MOB's VGND under the B lane, on MPA's NB over the Y lane and on MONB's Y
+# beside M2's wide li1. The VPWR diffusion that MPA and MPONB share has one at each gate.
+foreach {kind x} [list one [expr {$b1 - 0.22}] wide [expr {$b1 + 0.22}] tall [expr {$a1 + 0.22}] \
+        wide [expr {$a2 + 0.22}] wide [expr {$nb - 0.22}] one [expr {$nb + 0.22}]] {
+    contact n $kind $x $xnor_n
+}
+foreach {kind x} [list wide [expr {$b1 - 0.22}] tall [expr {$b1 + 0.22}] wide [expr {$b2 + 0.22}] \
+        one [expr {$a2 - 0.22}] one [expr {$a2 + 0.22}] one [expr {$nb - 0.22}] wide [expr {$nb + 0.22}]] {
+    contact p $kind $x $xnor_p
 }
 
 # rails
@@ -89,12 +123,19 @@ proc column {x yb} {
     gw::rect met1 [expr {$x - 0.145}] 0.385 [expr {$x + 0.145}] 2.33
 }
 
+# second cut on a lane at (x, y), with met1 out to it from x0
+proc lane_mcon {x0 x y} {
+    gw::mcon $x $y
+    gw::rect met1 $x0 [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
 # chain routes: each pair's first output to its second gate low, its second output onward high
 foreach base [list $pair1 $pair2] {
     set c0 [expr {$base - 0.295}]
     set c2 [expr {$base + 0.885}]
     column $c0 $ha
     column $c2 $hb
+    lane_mcon [expr {$c0 - 0.145}] [expr {$c0 + 0.36}] [expr {$ha + 0.085}]
     gw::pad [expr {$base + 0.59}] $chain_l [expr {$base + 0.59 - 0.085}] $ha x
     gw::rect li1 [expr {$c0 - 0.085}] $ha [expr {$base + 0.59 + 0.165}] [expr {$ha + 0.17}]
     gw::pad $base $chain_l [expr {$base - 0.085}] $hb x
@@ -102,6 +143,10 @@ foreach base [list $pair1 $pair2] {
 gw::rect li1 [expr {$pair1 + 0.885 - 0.085}] $hb [expr {$pair2 + 0.165}] [expr {$hb + 0.17}]
 gw::pad $g5 $chain_l [expr {$g5 - 0.085}] $hb x
 gw::rect li1 [expr {$pair2 + 0.885 - 0.085}] $hb [expr {$g5 + 0.165}] [expr {$hb + 0.17}]
+
+# The second pair's last output takes a second cut on its lane, but the first pair's keeps
+# one, because met1 out to a second would come too near the next column.
+lane_mcon [expr {$pair2 + 0.885 - 0.145}] [expr {$pair2 + 0.885 + 0.36}] [expr {$hb + 0.085}]
 
 # A: up from the first gate to a lane over the chain, down to the xnor's A row
 set kb [expr {$g5 + 0.295}]
@@ -116,6 +161,7 @@ gw::pad $a2 $L [expr {$a2 - 0.085}] $xa x
 
 # B: the fifth output on met1, then low under the S4 contact and up to the xnor's B row
 column $kb $ha
+lane_mcon [expr {$kb - 0.145}] [expr {$kb + 0.36}] [expr {$ha + 0.085}]
 gw::rect li1 [expr {$kb - 0.085}] $ha [expr {$f0 + 0.085}] [expr {$ha + 0.17}]
 gw::rect li1 [expr {$f0 - 0.085}] $ha [expr {$f0 + 0.085}] [expr {$xb + 0.17}]
 gw::pad $b1 $L [expr {$b1 - 0.145}] $xb x
@@ -133,6 +179,7 @@ gw::mcon $f3r 2.215
 gw::mcon $f4l [expr {$xb + 0.085}]
 gw::rect met1 [expr {$f0 - 0.145}] 2.10 [expr {$f4l + 0.115}] 2.33
 gw::rect met1 [expr {$f4l - 0.115}] [expr {$xb + 0.085 - 0.145}] [expr {$f4l + 0.115}] 2.33
+lane_mcon [expr {$f4l - 0.115}] [expr {$f4l + 0.36}] [expr {$xb + 0.085}]
 gw::rect li1 [expr {$f4l - 0.085}] 0.59 [expr {$f4l + 0.085}] [expr {$xb + 0.17}]
 set li_nb [gw::pad $nb $L [expr {$nb - 0.295}] $xb x]
 gw::rect li1 [expr {$f4l - 0.085}] $xb [lindex $li_nb 0] [expr {$xb + 0.17}]
