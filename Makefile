@@ -3,6 +3,7 @@ BENCHES  := dor4_vs_or4 dor4_eval dor4_keeper_low tdp5_pulse
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+YIELD    := magic -dnull -noconsole -norcfile yield/check.tcl
 PYTHON   ?= python3
 VENV     := build/venv
 CONFIG   := signoff/guard_window.toml
@@ -10,7 +11,7 @@ CONFIG   := signoff/guard_window.toml
 GDS       := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells views lock extracted benches signoff pytest test pending clean
+.PHONY: all cells views lock extracted benches yield signoff pytest test pending clean
 all: cells
 
 cells: $(GDS)
@@ -20,6 +21,16 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl layout/gw_layout.tcl layout/b
 	@mkdir -p build/log
 	$(MAGIC) layout/build.tcl $* </dev/null >build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+# yield checker, one report a cell
+# The checker reads the GDS itself and needs no technology file, hence -norcfile.
+yield: $(CELLS:%=build/yield/%.txt)
+	@cat $^; ! grep -q '^[^ ]* fail: ' $^
+
+build/yield/%.txt: build/gds/%.gds yield/check.tcl yield/rules.tsv
+	@mkdir -p build/log
+	@$(YIELD) $* </dev/null >build/log/$*.yield.txt 2>&1 || { \
+	  grep -E ' (pass|fail): |^  |^yield: ' build/log/$*.yield.txt; rm -f $@; exit 1; }
 
 # committed views
 views: cells
@@ -60,10 +71,11 @@ pytest: cells $(VENV)/requirements.txt
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# signoff, pytest, pending list
+# signoff, yield checker, pytest, pending list
 test: cells $(VENV)/requirements.txt
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory yield || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -37,8 +37,9 @@ run is wrong or void, and low for budgets and housekeeping.
        and one gating target (keeper_removed spec:tdtb_hold, tdp5_one_stage
        spec:tdp5_margin, ditd_d_clk_swapped logic). yield_contact_deleted is a
        ``command`` fault that runs the yield checker on the rebuilt GDS.
-     - Not built yet, Order 1 (yield_contact_deleted), Order 6 (ditd_d_clk_swapped),
-       Order 10 (keeper_removed) and Order 12 (tdp5_one_stage).
+     - yield_contact_deleted: signoff's faults check, which shows it caught. The others
+       not built yet, Order 6 (ditd_d_clk_swapped), Order 10 (keeper_removed) and
+       Order 12 (tdp5_one_stage).
    * - O3
      - The deck probes inner nets that are not labelled in the top cell, so signoff
        cannot probe them under a layout fault and the run is void.
@@ -56,7 +57,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - layout/gw_layout.tcl retypes each device to scnfet, scpfet or scpfethvt and sets
        FIXED_BBOX to the cell box, so Magic writes 81/4 over the cell. Row yf_sc of
        yield/rules.tsv states the rule.
-     - Yield checker and its test on a copy without the marker not built yet, Order 1.
+     - ``make yield`` runs row yf_sc on every built cell. tests/test_yield.py,
+       test_a_copy_without_areaid_sc_fails, test_a_marker_one_step_past_the_cell_box_fails
+       and test_the_marker_must_cover_the_cell_box.
    * - O5
      - The source's pick (fewest stages, longest L) gives a DITD pulse of about 20 FO4,
        so a D change 15 FO4 before the rising edge writes 1 and ditd_wrong_mid fails.
@@ -173,7 +176,7 @@ run is wrong or void, and low for budgets and housekeeping.
      - high
      - MKN stays, and the hold row measures both starts (DYN high, and DYN low after the
        input falls) and reports the lesser, as the second review's case 3 asks.
-     - ``ngspice -b benches/dor4_keeper_low.sp`` at 2e327bc: DYN stays in its band for
+     - ``ngspice -b benches/dor4_keeper_low.sp`` at 7e9d213: DYN stays in its band for
        10000 us from both starts at tt_025C_1v80 and ss_100C_1v60. Study row dor4_hold
        not built yet, Order 10.
    * - D4
@@ -201,8 +204,8 @@ run is wrong or void, and low for budgets and housekeeping.
      - tdtb_hold and dor4_hold require 10 ms with the clock stopped, each node within 20%
        of VDD of its rail, from both starts, and the quiet span runs at tmax 1 us.
        Leakage figures come from ngspice only.
-     - ``ngspice -b benches/dor4_keeper_low.sp`` at 2e327bc: a copy of gw_dor4_1 without
-       MKN leaves the band after 2264 us at tt_025C_1v80, but at ss_100C_1v60 its DYN
+     - ``ngspice -b benches/dor4_keeper_low.sp`` at 7e9d213: a copy of gw_dor4_1 without
+       MKN leaves the band after 2272 us at tt_025C_1v80, but at ss_100C_1v60 its DYN
        rises to 40 mV in 10 ms and stays in the band, so this bench tells a missing MKN
        at tt only. The deck sets gmin to 1e-15 S because ngspice's default of 1e-12 S
        leaks as much as the devices. tdtb_hold, dor4_hold and keeper_removed not built
@@ -232,7 +235,7 @@ run is wrong or void, and low for budgets and housekeeping.
      - The cell keeps MKN, an nfet_01v8 from DYN to the foot node F gated by X, which holds
        DYN low while X is high. It meets VGND only through the foot, so it does not fight
        the precharge.
-     - ``ngspice -b benches/dor4_keeper_low.sp`` at 2e327bc: with MKN, DYN stays in its
+     - ``ngspice -b benches/dor4_keeper_low.sp`` at 7e9d213: with MKN, DYN stays in its
        band for 10000 us from both starts at both corners. Study row dor4_hold not built
        yet, Order 10.
    * - second review, case 4

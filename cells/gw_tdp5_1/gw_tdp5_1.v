@@ -11,10 +11,10 @@ module gw_tdp5_1 (
 `endif
     output wire Y
 );
-    // Mean of the extracted cell's two pulses at tt_025C_1v80 with 5 fF on Y, 0.545 and
-    // 0.438 ns (benches/tdp5_pulse.sp). The inverters' delay is inertial, so a shorter
+    // Mean of the extracted cell's two pulses at tt_025C_1v80 with 5 fF on Y, 0.558 and
+    // 0.451 ns (benches/tdp5_pulse.sp). The inverters' delay is inertial, so a shorter
     // pulse on A never reaches b.
-    parameter real PULSE_NS = 0.49;
+    parameter real PULSE_NS = 0.50;
 
     // chain
     wire b;

@@ -9,43 +9,57 @@ sky130_fd_pr devices made by magic::gencell; no kit layout is copied.
 
 | cell | function | sites | area | state |
 |---|---|---|---|---|
-| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt pass |
-| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt, logic pass |
+| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
+| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 | gw_tdtb_1, gw_ditd_1 | the two detectors | | | not built (signoff/pending) |
 
 Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2). No hd
 cell has gw_tdp5_1's function, and sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2). The
-areas are signoff's CELL.area_um2 from `signoff run signoff/guard_window.toml` at 2e327bc, and
+areas are signoff's CELL.area_um2 from `signoff run signoff/guard_window.toml` at 7e9d213, and
 the sites the LEF's SIZE. The cells were 24 and 12 sites before neighbouring devices shared
 their diffusion.
 
 Each cell has its folder cells/CELL/: CELL.tcl (layout source), CELL.cdl (hand-written
 schematic, hd port order), CELL.v (Verilog model), CELL.lef (generated, committed copy).
-layout/gw_layout.tcl holds the frame and drawing procs; yield/rules.tsv the yield-rule table.
+layout/gw_layout.tcl holds the frame and drawing procs. yield/rules.tsv is the yield-rule table,
+and yield/check.tcl proves every built cell against it (doc/yield.rst).
 
 ## Bench figures
 
 `make benches` runs the decks of benches/ on the netlists that `signoff extract` writes, at
-tt_025C_1v80 and ss_100C_1v60. These figures are from that run at 2e327bc.
+tt_025C_1v80 and ss_100C_1v60. These figures are from that run at 7e9d213.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| gw_dor4_1 CLK to X rise, 3.4 fF, 0.0531 ns input slew | 200 ps | 333 ps |
+| gw_dor4_1 CLK to X rise, 3.4 fF, 0.0531 ns input slew | 202 ps | 336 ps |
 | sky130_fd_sc_hd__or4_1 A to X rise in the same deck | 87.6 ps | 127.7 ps |
 | gw_dor4_1 A capacitance over or4_1's, charge over swing | 0.979 | 0.996 |
 | gw_dor4_1 input level on all four inputs that lifts X past VDD/2 | 0.98 V | 0.95 V |
 | gw_dor4_1 hold with the clock stopped, lesser of the two starts, capped at 10 ms | 10000 us | 10000 us |
-| gw_tdp5_1 pulse after a rising and a falling A, 5 fF on Y | 545, 438 ps | 861, 690 ps |
-| gw_tdp5_1 pulse peak after a falling A | 1.755 V | 1.575 V |
+| gw_tdp5_1 pulse after a rising and a falling A, 5 fF on Y | 558, 451 ps | 882, 710 ps |
+| gw_tdp5_1 pulse peak after a falling A | 1.761 V | 1.580 V |
 
 gw_dor4_1's rise misses its target of 1.4 times or4_1's; signoff/pending gives the reason.
+
+## Yield rules
+
+`make yield` runs yield/check.tcl on every built cell and prints one report a cell, and
+`make test` runs it beside signoff. A landing is doubled when it holds two or more cuts, and
+single when a second cut does not fit (doc/yield.rst). With `make yield` at 7e9d213 both cells
+pass, and `/usr/bin/time magic -dnull -noconsole -norcfile yield/check.tcl CELL` gives the
+time, of which Magic's start takes 0.13 s.
+
+| cell | doubled landings | single landings | checker time |
+|---|---|---|---|
+| gw_tdp5_1 | 22 | 38 | 0.3 s |
+| gw_dor4_1 | 4 | 24 | 0.8 s |
 
 ## Set-up
 
 Two commands, from the project's root:
 
     make          # builds every view of every cell under build/ (GDS, .mag, LEF)
-    make test     # builds, signs off with signoff, runs pytest, prints signoff/pending
+    make test     # builds, signs off with signoff, runs the yield checker and pytest, prints signoff/pending
 
 `make test` makes a virtual environment, build/venv, with the packages of
 tests/requirements.txt on its first run, and runs pytest with it. No system Python changes.
