@@ -88,19 +88,20 @@ on PATH, and runs `make test`.
 
 ## CI time
 
-Measured on 2026-12-19 at 2e327bc in clean clones (`git clone . /tmp/x`), each step timed alone
+Measured on 2026-12-19 at 41a6a1a in clean clones (`git clone . /tmp/x`), each step timed alone
 with /usr/bin/time and an empty HOME; the 2-core column ran under `taskset -c 0,1`.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| cells (two Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.0 s | 0.9 s |
-| test environment, first run only | `make build/venv/requirements.txt` | 7.5 s | not run |
-| signoff, whole run | `signoff run signoff/guard_window.toml` | 9.2 s | 15.3 s |
-| pytest (21 tests) | `build/venv/bin/python -m pytest -q tests` | 5.0 s | 4.8 s |
-| CI, whole, with apt-get and the test environment | `bash .ci/run` | 27 s | 31 s |
-| benches, not in CI | `make benches` | 134 s | not run |
+| cells (two Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.0 s | 0.8 s |
+| test environment, first run only | `make build/venv/requirements.txt` | 7.3 s | not run |
+| signoff, whole run | `signoff run signoff/guard_window.toml` | 11.9 s | 17.7 s |
+| yield checker, both cells | `make -j8 yield` / `make -j2 yield` | 0.8 s | 0.6 s |
+| pytest (55 tests) | `build/venv/bin/python -m pytest -q tests` | 9.3 s | 9.7 s |
+| CI, whole, with apt-get and the test environment | `bash .ci/run` | 33 s | 36 s |
+| benches, not in CI, in the working checkout at 7e9d213 | `make benches` | 124 s | not run |
 
-Characterisation, routing and the study are not built yet; each item that adds one renews this
+Characterisation, routing and the study are not built yet. Each item that adds one renews this
 table.
 
 ## Pending
