@@ -3,14 +3,14 @@
 guard-window is a SKY130 standard-cell library of timing-error detection (TED) latches for
 sky130_fd_sc_hd pipelines that run adaptive-voltage scaling, and the study that picks one
 detector. Every cell is drawn here in Magic Tcl on a 2.72 um hd row frame, from
-sky130_fd_pr devices made by magic::gencell; no kit layout is copied.
+sky130_fd_pr devices made by magic::gencell. No kit layout is copied.
 
 ## Cells
 
 | cell | function | sites | area | state |
 |---|---|---|---|---|
-| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
-| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn; drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
+| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
+| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 | gw_tdtb_1, gw_ditd_1 | the two detectors | | | not built (signoff/pending) |
 
 Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2). No hd
@@ -39,7 +39,7 @@ tt_025C_1v80 and ss_100C_1v60. These figures are from that run at 7e9d213.
 | gw_tdp5_1 pulse after a rising and a falling A, 5 fF on Y | 558, 451 ps | 882, 710 ps |
 | gw_tdp5_1 pulse peak after a falling A | 1.761 V | 1.580 V |
 
-gw_dor4_1's rise misses its target of 1.4 times or4_1's; signoff/pending gives the reason.
+gw_dor4_1's rise misses its target of 1.4 times or4_1's, and signoff/pending gives the reason.
 
 ## Yield rules
 
@@ -89,7 +89,7 @@ on PATH, and runs `make test`.
 ## CI time
 
 Measured on 2026-12-19 at 41a6a1a in clean clones (`git clone . /tmp/x`), each step timed alone
-with /usr/bin/time and an empty HOME; the 2-core column ran under `taskset -c 0,1`.
+with /usr/bin/time and an empty HOME. The 2-core column ran under `taskset -c 0,1`.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
