@@ -108,10 +108,11 @@ on a line of its own with the rule's id and its place in um::
      - an error, printed on stderr with the input it names, and no verdict
 
 Each of these is an error: a missing or unreadable table, a table without its header line,
-a row with the wrong number of fields, an unknown rule kind or layer, a value that is not a
-length or lies below the kit's minimum, a missing or truncated GDS, a GDS without a structure
-of the cell's name, a structure with paths, references or non-rectilinear polygons, and a
-cell that is not in the library.
+a row with the wrong number of fields, a rule id given twice, an unknown rule kind or layer,
+a value that is not a length or lies below the kit's minimum, a contact row that requires
+fewer than two cuts or whose upper layer has no spacing row, a missing or truncated GDS, a
+GDS without a structure of the cell's name, a structure with paths, references or
+non-rectilinear polygons, and a cell that is not in the library.
 
 Limits
 ------
@@ -132,6 +133,8 @@ just holds two cuts fails with one cut, a landing one grid step shorter passes w
 two cuts pass. Further cases grow met1 towards another met1 shape and shorten a source region
 up to a gate, each on both sides of its limit. The frame row is checked on a case with a
 standard-cell device and one without, on a copy of gw_dor4_1 without areaid.sc and on one
-whose marker reaches one grid step past the cell box. Each error above has its test. The
+whose marker reaches one grid step past the cell box, and on a copy without its cell box.
+An L-shaped polygon written by klayout is read as its rectangles. Each error above has its
+test. The
 fault yield_contact_deleted of signoff/guard_window.toml deletes the second mcon of X's pair
 in gw_dor4_1, and signoff's faults check requires the checker to report it.

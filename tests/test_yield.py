@@ -117,6 +117,57 @@ def test_a_marker_one_step_past_the_cell_box_fails(built, tmp_path):
     assert broken(report(tmp_path / "out", "gw_dor4_1")) == ["yf_sc"]
 
 
+def test_a_copy_without_its_cell_box_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built / "gw_dor4_1.gds"))
+    layout.cell("gw_dor4_1").shapes(layout.find_layer(235, 4)).clear()
+    (tmp_path / "gds").mkdir()
+    layout.write(str(tmp_path / "gds" / "gw_dor4_1.gds"))
+    done = check("-gds", tmp_path / "gds", "-out", tmp_path / "out", "gw_dor4_1")
+    assert done.returncode == 1
+    assert report(tmp_path / "out", "gw_dor4_1")[1].startswith("  yf_sc: 0 cell boxes")
+
+
+def written(tmp_path, name, draw):
+    """A one-cell GDS drawn by klayout, with its cell box and marker, in a library of its own."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for layer in [(235, 4), (81, 4)]:
+        cell.shapes(layout.layer(*layer)).insert(db.Box(-1000, -1000, 4000, 4000))
+    draw(layout, cell)
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "library" / name).mkdir(parents=True)
+    (tmp_path / "library" / name / f"{name}.tcl").write_text("# written by tests/test_yield.py\n")
+    layout.write(str(tmp_path / "gds" / f"{name}.gds"))
+    return check("-library", tmp_path / "library", "-gds", tmp_path / "gds", "-out", tmp_path / "out", name)
+
+
+def test_a_polygon_is_read_as_its_rectangles(tmp_path):
+    def draw(layout, cell):
+        li1 = cell.shapes(layout.layer(67, 20))
+        corner = [(0, 0), (300, 0), (300, 1000), (1000, 1000), (1000, 1300), (0, 1300)]
+        li1.insert(db.Polygon([db.Point(x, y) for x, y in corner]))
+        li1.insert(db.Box(470, 0, 1000, 830))
+    done = written(tmp_path, "polygon", draw)
+    assert done.returncode == 1
+    lines = report(tmp_path / "out", "polygon")
+    assert len(lines) == 2 and "0.170 um between two li1 shapes" in lines[1]
+
+
+@pytest.mark.parametrize("shape, message", [
+    (lambda layout, cell: cell.shapes(layout.layer(67, 20)).insert(
+        db.Polygon([db.Point(0, 0), db.Point(500, 0), db.Point(0, 500)])), "not horizontal or vertical"),
+    (lambda layout, cell: cell.shapes(layout.layer(67, 20)).insert(
+        db.Path([db.Point(0, 0), db.Point(1000, 0)], 170)), "path, reference, node or box"),
+    (lambda layout, cell: cell.insert(db.CellInstArray(layout.create_cell("child").cell_index(), db.Trans())),
+     "path, reference, node or box"),
+], ids=["diagonal", "path", "reference"])
+def test_a_shape_the_checker_does_not_read_is_an_error(tmp_path, shape, message):
+    done = written(tmp_path, "unread", shape)
+    assert done.returncode == 2 and "unread.gds" in done.stderr and message in done.stderr
+
+
 def test_the_built_cell_passes(built, tmp_path):
     done = check("-out", tmp_path, "gw_dor4_1")
     assert done.returncode == 0, done.stderr
@@ -150,7 +201,11 @@ def replace_field(lines, rows, rule, column, value):
     (lambda lines, rows: replace_field(lines, rows, "ys_li", "required", "0.169"), "below the kit's minimum"),
     (lambda lines, rows: replace_field(lines, rows, "yc_diff", "layers", "66/44 on 65/20"), "CUT on LOWER under UPPER"),
     (lambda lines, rows: [line for line in lines if line.startswith("#")], "no header"),
-], ids=["header", "short_row", "unknown_layer", "unknown_kind", "bad_number", "below_kit", "contact_layers", "empty"])
+    (lambda lines, rows: replace_field(lines, rows, "yc_diff", "required", "1"), "2 or more cuts"),
+    (lambda lines, rows: lines + [lines[rows[-1]]], "given twice"),
+    (lambda lines, rows: [line for line in lines if not line.startswith("ys_li\t")], "has no spacing row for 67/20"),
+], ids=["header", "short_row", "unknown_layer", "unknown_kind", "bad_number", "below_kit", "contact_layers", "empty",
+        "one_cut", "twice", "no_upper_spacing"])
 def test_a_garbled_table_is_an_error(tmp_path, change, message):
     table = bad_table(tmp_path, change)
     done = check("-table", table, "-out", tmp_path / "out", "gw_dor4_1")

@@ -124,6 +124,14 @@ proc yield::read_table {path} {
     }
     if {!$header} { yield::fail "$path: no header line" }
     if {[llength $rows] == 0} { yield::fail "$path: no rules" }
+
+    # the upper layer of a contact row grows only as far as a spacing row allows
+    set spaced [lmap row $rows { if {[dict get $row kind] ne "spacing"} continue; dict get $row layer }]
+    foreach row $rows {
+        if {[dict get $row kind] eq "contact" && [dict get $row upper] ni $spaced} {
+            yield::fail "$path: rule [dict get $row id] has no spacing row for [dict get $row upper]"
+        }
+    }
     return $rows
 }
 
@@ -215,7 +223,7 @@ proc yield::read_gds {path cell} {
                         if {abs($v - round($v)) > 1e-6} { yield::fail "$where: point off the 1 nm grid" }
                         lappend coordinates [expr {int(round($v))}]
                     }
-                    if {[llength $coordinates] < 10} { yield::fail "$where: boundary with fewer than 5 points" }
+                    if {[llength $coordinates] < 8} { yield::fail "$where: boundary with fewer than 4 points" }
                     dict lappend shapes $layer/$datatype {*}[yield::polygon_rects $coordinates $where]
                 }
                 set element ""
@@ -452,9 +460,6 @@ proc yield::check_contact {shapes row spacing result} {
     set lower [yield::rects $shapes [dict get $row lower]]
     set upper_layer [dict get $row upper]
     set upper [yield::rects $shapes $upper_layer]
-    if {![dict exists $spacing $upper_layer]} {
-        yield::fail "rule $id: no spacing row for $upper_layer, which decides where the upper layer can grow"
-    }
     set keeps {}
     set key [list $c [dict get $row lower]]
     if {[dict exists $keepout $key]} {
