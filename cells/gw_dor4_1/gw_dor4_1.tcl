@@ -7,17 +7,19 @@ dict with size {}
 gw::cell_begin gw_dor4_1 8
 gw::frame
 
-# columns: 0.44 um pitch, 0.475 um where MFOOT and MNO differ in width
+# columns: the contacted pitch, and the step pitch where MFOOT and MNO differ in width
+set pitch [gw::contacted_pitch $L $L]
+set half [expr {$pitch / 2.0}]
 set g {}
 set x 0.50
-foreach pitch {0.44 0.44 0.44 0.44 0.44 0.475 0} {
+foreach step [list $pitch $pitch $pitch $pitch $pitch [gw::step_pitch $L $L] 0] {
     lappend g $x
-    set x [expr {$x + $pitch}]
+    set x [expr {$x + $step}]
 }
 lassign $g g0 g1 g2 g3 g4 g5 g6
-set c [list [expr {$g0 - 0.22}]]
-foreach x [lrange $g 0 5] { lappend c [expr {$x + 0.22}] }
-lappend c [expr {$g6 + 0.22}]
+set c [list [expr {$g0 - $half}]]
+foreach x [lrange $g 0 5] { lappend c [expr {$x + $half}] }
+lappend c [expr {$g6 + $half}]
 lassign $c c0 c1 c2 c3 c4 c5 c6 c7
 
 # devices

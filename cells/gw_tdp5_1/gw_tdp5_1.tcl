@@ -14,12 +14,16 @@ set n0 [gw::f ndiff_y0]
 set p1 [gw::f pdiff_y1]
 
 # columns
+set chain_pitch [gw::contacted_pitch $chain_l $chain_l]
+set chain_half [expr {$chain_pitch / 2.0}]
+set pitch [gw::contacted_pitch $L $L]
+set half [expr {$pitch / 2.0}]
 set pair1 0.575
-set pair2 [expr {$pair1 + 2 * 0.59 + [gw::break_pitch $chain_l $chain_l] - 0.59}]
-set g5 [expr {$pair2 + 0.59 + [gw::break_pitch $chain_l $chain_l]}]
-set b1 [expr {$g5 + 0.295 + 0.565 + 0.22}]
-set a1 [expr {$b1 + 0.44}]
-set b2 [expr {$a1 + 0.44}]
+set pair2 [expr {$pair1 + $chain_pitch + [gw::break_pitch $chain_l $chain_l]}]
+set g5 [expr {$pair2 + $chain_pitch + [gw::break_pitch $chain_l $chain_l]}]
+set b1 [expr {$g5 + $chain_half + 0.565 + $half}]
+set a1 [expr {$b1 + $pitch}]
+set b2 [expr {$a1 + $pitch}]
 set a2 [expr {$b2 + [gw::break_pitch $L $L]}]
 set nb [expr {$a2 + [gw::break_pitch $L $L]}]
 
@@ -28,9 +32,9 @@ set chain {}
 foreach base [list $pair1 $pair2] i {1 3} {
     gw::nfet MN$i $base $chain_n $chain_l
     gw::pfet MP$i $base $chain_p $chain_l
-    gw::nfet MN[expr {$i + 1}] [expr {$base + 0.59}] $chain_n $chain_l
-    gw::pfet MP[expr {$i + 1}] [expr {$base + 0.59}] $chain_p $chain_l
-    lappend chain $base [expr {$base + 0.59}]
+    gw::nfet MN[expr {$i + 1}] [expr {$base + $chain_pitch}] $chain_n $chain_l
+    gw::pfet MP[expr {$i + 1}] [expr {$base + $chain_pitch}] $chain_p $chain_l
+    lappend chain $base [expr {$base + $chain_pitch}]
 }
 gw::nfet MN5 $g5 $chain_n $chain_l
 gw::pfet MP5 $g5 $chain_p $chain_l
@@ -73,9 +77,9 @@ proc contact {side kind x w} {
 # because the A pin comes near below them.
 set chain_x {}
 foreach base [list $pair1 $pair2] {
-    lappend chain_x [expr {$base - 0.295}] [expr {$base + 0.295}] [expr {$base + 0.885}]
+    lappend chain_x [expr {$base - $chain_half}] [expr {$base + $chain_half}] [expr {$base + $chain_pitch * 1.5}]
 }
-lappend chain_x [expr {$g5 - 0.295}] [expr {$g5 + 0.295}]
+lappend chain_x [expr {$g5 - $chain_half}] [expr {$g5 + $chain_half}]
 foreach x $chain_x { contact n one $x $chain_n }
 foreach x [lrange $chain_x 0 1] { contact p one $x $chain_p }
 foreach x [lrange $chain_x 2 end] { contact p wide $x $chain_p }
@@ -83,22 +87,22 @@ foreach x [lrange $chain_x 2 end] { contact p wide $x $chain_p }
 # xnor contacts
 # One cut stays on MOB's VGND under the B lane, on MPA's NB over the Y lane and on MONB's Y
 # beside M2's wide li1. The VPWR diffusion that MPA and MPONB share has one at each gate.
-foreach {kind x} [list one [expr {$b1 - 0.22}] wide [expr {$b1 + 0.22}] tall [expr {$a1 + 0.22}] \
-        wide [expr {$a2 + 0.22}] wide [expr {$nb - 0.22}] one [expr {$nb + 0.22}]] {
+foreach {kind x} [list one [expr {$b1 - $half}] wide [expr {$b1 + $half}] tall [expr {$a1 + $half}] \
+        wide [expr {$a2 + $half}] wide [expr {$nb - $half}] one [expr {$nb + $half}]] {
     contact n $kind $x $xnor_n
 }
-foreach {kind x} [list wide [expr {$b1 - 0.22}] tall [expr {$b1 + 0.22}] wide [expr {$b2 + 0.22}] \
-        one [expr {$a2 - 0.22}] one [expr {$a2 + 0.22}] one [expr {$nb - 0.22}] wide [expr {$nb + 0.22}]] {
+foreach {kind x} [list wide [expr {$b1 - $half}] tall [expr {$b1 + $half}] wide [expr {$b2 + $half}] \
+        one [expr {$a2 - $half}] one [expr {$a2 + $half}] one [expr {$nb - $half}] wide [expr {$nb + $half}]] {
     contact p $kind $x $xnor_p
 }
 
 # rails
-foreach x [list [expr {$pair1 + 0.295}] [expr {$pair2 + 0.295}] [expr {$g5 - 0.295}] \
-        [expr {$b1 - 0.22}] [expr {$a1 + 0.22}]] {
+foreach x [list [expr {$pair1 + $chain_half}] [expr {$pair2 + $chain_half}] [expr {$g5 - $chain_half}] \
+        [expr {$b1 - $half}] [expr {$a1 + $half}]] {
     gw::rect li1 [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.30
 }
-foreach x [list [expr {$pair1 + 0.295}] [expr {$pair2 + 0.295}] [expr {$g5 - 0.295}] \
-        [expr {$b1 + 0.22}] [expr {$a2 + 0.22}] [expr {$nb - 0.22}]] {
+foreach x [list [expr {$pair1 + $chain_half}] [expr {$pair2 + $chain_half}] [expr {$g5 - $chain_half}] \
+        [expr {$b1 + $half}] [expr {$a2 + $half}] [expr {$nb - $half}]] {
     gw::rect li1 [expr {$x - 0.085}] 2.40 [expr {$x + 0.085}] [gw::f height]
 }
 
@@ -131,26 +135,26 @@ proc lane_mcon {x0 x y} {
 
 # chain routes: each pair's first output to its second gate low, its second output onward high
 foreach base [list $pair1 $pair2] {
-    set c0 [expr {$base - 0.295}]
-    set c2 [expr {$base + 0.885}]
+    set c0 [expr {$base - $chain_half}]
+    set c2 [expr {$base + $chain_pitch * 1.5}]
     column $c0 $ha
     column $c2 $hb
     lane_mcon [expr {$c0 - 0.145}] [expr {$c0 + 0.36}] [expr {$ha + 0.085}]
-    gw::pad [expr {$base + 0.59}] $chain_l [expr {$base + 0.59 - 0.085}] $ha x
-    gw::rect li1 [expr {$c0 - 0.085}] $ha [expr {$base + 0.59 + 0.165}] [expr {$ha + 0.17}]
+    gw::pad [expr {$base + $chain_pitch}] $chain_l [expr {$base + $chain_pitch - 0.085}] $ha x
+    gw::rect li1 [expr {$c0 - 0.085}] $ha [expr {$base + $chain_pitch + 0.165}] [expr {$ha + 0.17}]
     gw::pad $base $chain_l [expr {$base - 0.085}] $hb x
 }
-gw::rect li1 [expr {$pair1 + 0.885 - 0.085}] $hb [expr {$pair2 + 0.165}] [expr {$hb + 0.17}]
+gw::rect li1 [expr {$pair1 + $chain_pitch * 1.5 - 0.085}] $hb [expr {$pair2 + 0.165}] [expr {$hb + 0.17}]
 gw::pad $g5 $chain_l [expr {$g5 - 0.085}] $hb x
-gw::rect li1 [expr {$pair2 + 0.885 - 0.085}] $hb [expr {$g5 + 0.165}] [expr {$hb + 0.17}]
+gw::rect li1 [expr {$pair2 + $chain_pitch * 1.5 - 0.085}] $hb [expr {$g5 + 0.165}] [expr {$hb + 0.17}]
 
 # The second pair's last output takes a second cut on its lane, but the first pair's keeps
 # one, because met1 out to a second would come too near the next column.
-lane_mcon [expr {$pair2 + 0.885 - 0.145}] [expr {$pair2 + 0.885 + 0.36}] [expr {$hb + 0.085}]
+lane_mcon [expr {$pair2 + $chain_pitch * 1.5 - 0.145}] [expr {$pair2 + $chain_pitch * 1.5 + 0.36}] [expr {$hb + 0.085}]
 
 # A: up from the first gate to a lane over the chain, down to the xnor's A row
-set kb [expr {$g5 + 0.295}]
-set f0 [expr {$b1 - 0.22}]
+set kb [expr {$g5 + $chain_half}]
+set f0 [expr {$b1 - $half}]
 set xj [expr {($kb + $f0) / 2.0}]
 gw::rect li1 [expr {$pair1 - 0.085}] $hb [expr {$pair1 + 0.085}] [expr {$hc + 0.17}]
 gw::rect li1 [expr {$pair1 - 0.085}] $hc [expr {$xj + 0.085}] [expr {$hc + 0.17}]
@@ -169,11 +173,11 @@ gw::pad $b2 $L [expr {$b2 - 0.055}] $xb x
 gw::rect li1 [expr {$f0 - 0.085}] $xb [expr {$b2 + 0.195}] [expr {$xb + 0.17}]
 
 # M2 on met1 over the nfets
-gw::m1_track 0.50 [list [expr {$b1 + 0.22}] [expr {$nb - 0.22}]]
+gw::m1_track 0.50 [list [expr {$b1 + $half}] [expr {$nb - $half}]]
 
 # NB: MPB's and MPA's drains on met1 over the pfets, down to MNA's drain and on li1 to MONB's gate
-set f3r [expr {$a2 - 0.22}]
-set f4l [expr {$a2 + 0.22}]
+set f3r [expr {$a2 - $half}]
+set f4l [expr {$a2 + $half}]
 gw::mcon $f0 2.215
 gw::mcon $f3r 2.215
 gw::mcon $f4l [expr {$xb + 0.085}]
@@ -185,8 +189,8 @@ set li_nb [gw::pad $nb $L [expr {$nb - 0.295}] $xb x]
 gw::rect li1 [expr {$f4l - 0.085}] $xb [lindex $li_nb 0] [expr {$xb + 0.17}]
 
 # Y: MPOB's drain down to a lane that joins MONB's drain and MPONB's
-set f3l [expr {$b2 + 0.22}]
-set f5 [expr {$nb + 0.22}]
+set f3l [expr {$b2 + $half}]
+set f5 [expr {$nb + $half}]
 gw::rect li1 [expr {$f3l - 0.085}] $xy [expr {$f3l + 0.085}] 2.13
 gw::rect li1 [expr {$f3l - 0.085}] $xy 8.55 [expr {$xy + 0.17}]
 gw::rect li1 [expr {$f5 - 0.085}] 0.59 [expr {$f5 + 0.085}] 2.13
