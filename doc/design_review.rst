@@ -77,7 +77,8 @@ run is wrong or void, and low for budgets and housekeeping.
      - gw_tdtb_1 gets a full keeper, and its hold test holds K high after the worst
        charge sharing and K low after a detection, and reports the lesser. D6 replaces
        the 100 us bound.
-     - gw_tdtb_1 not built yet, Order 2. Hold rows and keeper_removed not built yet,
+     - gw_tdtb_1's schematic has the full keeper: MKP, and MKN with a foot of its own.
+       Its layout is not drawn yet, Order 2. Hold rows and keeper_removed not built yet,
        Order 10.
    * - L3
      - A search that steps past failure fails a ``meas`` and voids its corner, and a

@@ -11,7 +11,8 @@ sky130_fd_pr devices made by magic::gencell. No kit layout is copied.
 |---|---|---|---|---|
 | gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
 | gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
-| gw_tdtb_1, gw_ditd_1 | the two detectors | | | not built (signoff/pending) |
+| gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge; dynamic node K, pulse P | | | schematic and Verilog model only, layout not drawn (signoff/pending) |
+| gw_ditd_1 | the second detector | | | not built (signoff/pending) |
 
 Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2). No hd
 cell has gw_tdp5_1's function, and sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2). The
