@@ -16,7 +16,8 @@
 *
 * Sizes, all at L = 0.15 um unless given:
 *   CLKN and CLKP: 0.42/0.64, as hd's latch. CLKP is CLK delayed by two stages and drives
-*     MPRE and the feet, so K starts to precharge after the ERROR latch has closed.
+*     MPRE and the feet. The ERROR latch is clocked by CLK and CLKN instead, so it closes a
+*     stage before K starts to precharge, and a rising K cannot reach it.
 *   DN: 0.42/0.64, as hd's latch; it drives the Q latch, the chain and the gates.
 *   S1, S2 and S3: 0.42/0.42 at L = 0.30, slow stages that set the pulse width.
 *   XOR: nfets 0.42, pfets 0.64, two in series on each side; P drives MP's gate only.
@@ -25,7 +26,7 @@
 *   MPRE, MKP, MKN, MFOOTK: 0.42, MPRE to precharge K in a low phase, MKP and MKN a full
 *     keeper that holds K high and low with CLK stopped.
 *   KB: 0.42/0.42, the keeper's inverter.
-*   latches, the clocked inverters and the inverters N and EN: 0.42/0.42; Q and ERROR:
+*   latches, the clocked inverters and the inverters QN and EN: 0.42/0.42; Q and ERROR:
 *     0.65/0.88, hd's nfet of drive 1 and the widest pfet that still leaves a gate-contact
 *     row in the band.
 .subckt gw_tdtb_1 CLK D VGND VNB VPB VPWR ERROR Q
@@ -70,13 +71,13 @@ MKP K KB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MKBN KB K VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MKBP KB K VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MEIN1 EL K VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MEIN2 EM CLKP EL VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MEIN2 EM CLK EL VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MEIP1 EU K VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MEIP2 EM CLKN EU VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MEFN1 EFL EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MEFN2 EM CLKN EFL VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MEFP1 EFU EN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-MEFP2 EM CLKP EFU VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+MEFP2 EM CLK EFU VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MENN EN EM VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MENP EN EM VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 MERN ERROR EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
