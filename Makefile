@@ -1,8 +1,7 @@
-CELLS    := gw_tdp5_1 gw_dor4_1
-BENCHES  := dor4_vs_or4 dor4_eval dor4_keeper_low tdp5_pulse
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS    := gw_tdp5_1 gw_dor4_1 gw_tdtb_1
+BENCHES  := dor4_vs_or4 dor4_eval dor4_keeper_low tdp5_pulse tdtb_phases
+MAGICRC   = $(kit)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 YIELD    := magic -dnull -noconsole -norcfile yield/check.tcl
 PYTHON   ?= python3
 VENV     := build/venv
@@ -13,6 +12,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 .PHONY: all cells views lock extracted benches yield signoff pytest test pending clean
 all: cells
+
+# the kit's root comes from the environment
+kit = $(if $(PDK_ROOT),$(PDK_ROOT),$(error PDK_ROOT is not set: the kit's root must come from the environment))
 
 cells: $(GDS)
 
