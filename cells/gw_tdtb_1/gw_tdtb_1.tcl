@@ -552,11 +552,19 @@ proc dyn_section {x0} {
     return [expr {$c6 + 0.285}]
 }
 
-set size [dict create pulse 5.705 latch 4.405 clk 1.73 dyn 3.22]
+set size [dict create pulse 5.705 latch 4.405 clk 1.56 dyn 3.22]
 
-# places: Q at 0.23 + 0.46 i needs qlatch at 0.25 + 0.46 k, and clk's width puts ERROR and
-# CLK on the grid too
-set xq [expr {0.25 + 0.46 * ceil(([dict get $size pulse] - 0.25) / 0.46)}]
+# pin on the first hd track from xa to xb in row j, with li1 from the track back to xc
+proc grid_pin {name number xa xb xc j direction} {
+    set i [expr {int(ceil(($xa - [gw::f grid_x0]) / [gw::f site] - 1e-6))}]
+    set x [expr {[gw::f grid_x0] + $i * [gw::f site]}]
+    if {$x > $xb + 1e-6} { error "gw_tdtb_1: no hd track for $name from $xa to $xb" }
+    set y [expr {[gw::f grid_y0] + $j * [gw::f grid_dy]}]
+    gw::rect li1 [expr {min($x, $xc) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $xc) + 0.085}] [expr {$y + 0.085}]
+    gw::pin $name $number $i $j $direction
+}
+
+set xq [dict get $size pulse]
 set xc [expr {$xq + [dict get $size latch]}]
 set xe [expr {$xc + [dict get $size clk]}]
 set xd [expr {$xe + [dict get $size latch]}]
@@ -574,15 +582,18 @@ foreach {name x0 x1} [list pulse 0 [pulse_section 0] \
     }
 }
 
-# DN from pulse into qlatch, P over the latches, CLKP over elatch
-gw::rect li1 [expr {[dict get $size pulse] - 0.1}] 0.85 [expr {$xq + 0.1}] 1.02
-gw::rect met1 [expr {[dict get $size pulse] - 0.1}] 0.385 [expr {$xd + 0.1}] 0.615
+# P over the latches, CLKP over elatch
+gw::rect met1 [expr {$xq - 0.1}] 0.385 [expr {$xd + 0.1}] 0.615
 gw::rect met1 [expr {$xe - 0.1}] 2.105 [expr {$xd + 0.1}] 2.335
 
 # pins: inputs, VGND VNB VPB VPWR, outputs
-gw::pin CLK 1 [expr {round(($xc + 1.095 - 0.23) / 0.46)}] 4 input
+# Q and ERROR reach a track from their joins, ERROR into clk's margin, and CLK along its
+# gate contact's row over the rail contact, each 0.175 um clear of clk's output joins.
+set x_q [expr {$xq + 4.12}]
+set x_error [expr {$xe + 0.285}]
+grid_pin CLK 1 [expr {$xc + 0.63}] [expr {$xc + 0.93}] [expr {$xc + 0.93}] 4 input
 gw::pin D 2 1 4 input
 gw::supply_pins 3 4 5 6
-gw::pin ERROR 7 [expr {round(($xe + 0.285 - 0.23) / 0.46)}] 4 output
-gw::pin Q 8 [expr {round(($xq + 4.12 - 0.23) / 0.46)}] 4 output
+grid_pin ERROR 7 [expr {$xc + 1.62}] $x_error $x_error 4 output
+grid_pin Q 8 $x_q [expr {$xc - 0.06}] $x_q 4 output
 gw::net_label P [expr {$xd + 0.305}] 1.485
