@@ -45,11 +45,12 @@ run is wrong or void, and low for budgets and housekeeping.
        cannot probe them under a layout fault and the run is void.
      - medium
      - The probed inner nets (K, P, X, S and DYN) have the same names in CDL and layout
-       and are labelled on li1 in the top cell. gw_dor4_1's DYN is labelled now.
+       and are labelled on li1 in the top cell. gw_dor4_1's DYN and gw_tdtb_1's K and P
+       are labelled now.
      - tests/test_probe_labels.py, test_probed_nets_are_labelled and
-       test_a_copy_without_the_dyn_label_is_caught, over tests/cases/probed_nets.tsv.
-       K and P not built yet, Order 2. X and S not built yet, Order 3. The study deck's
-       probe list, Order 8.
+       test_a_copy_without_the_dyn_label_is_caught, over tests/cases/probed_nets.tsv,
+       which lists DYN, K and P. benches/tdtb_phases.sp probes K and P on the extracted
+       gw_tdtb_1. X and S not built yet, Order 3. The study deck's probe list, Order 8.
    * - O4
      - magic::gencell draws nfet, pfet and pfethvt, from which Magic writes no
        areaid.sc (81/4), and no signoff check looks for the marker.
@@ -77,9 +78,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - gw_tdtb_1 gets a full keeper, and its hold test holds K high after the worst
        charge sharing and K low after a detection, and reports the lesser. D6 replaces
        the 100 us bound.
-     - gw_tdtb_1's schematic has the full keeper: MKP, and MKN with a foot of its own.
-       Its layout is not drawn yet, Order 2. Hold rows and keeper_removed not built yet,
-       Order 10.
+     - gw_tdtb_1's schematic has the full keeper: MKP, and MKN with a foot of its own,
+       and signoff's lvs matches the layout to it device for device. Hold rows and
+       keeper_removed not built yet, Order 10.
    * - L3
      - A search that steps past failure fails a ``meas`` and voids its corner, and a
        search that misses at its first step reports 0, which makes a margin infinite and
