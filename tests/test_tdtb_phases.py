@@ -19,22 +19,32 @@ def schematic():
     return re.sub(r"^M", "XM", text, flags=re.M)
 
 
-def run(tmp_path, deck, netlist):
-    """Run deck in a copy of the project's layout with netlist as the extracted cell."""
+def start(folder, deck, netlist):
+    """Start deck in folder, a copy of the project's layout with netlist as the extracted cell."""
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    (tmp_path / "benches").mkdir(exist_ok=True)
-    shutil.copy(deck, tmp_path / "benches" / deck.name)
-    extracted = tmp_path / "build" / "extracted"
+    (folder / "benches").mkdir(exist_ok=True)
+    shutil.copy(deck, folder / "benches" / deck.name)
+    extracted = folder / "build" / "extracted"
     extracted.mkdir(parents=True, exist_ok=True)
     if netlist is not None:
         (extracted / "gw_tdtb_1.spice").write_text(netlist)
-    return subprocess.run(["ngspice", "-b", f"benches/{deck.name}"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=600, stdin=subprocess.DEVNULL)
+    return subprocess.Popen(["ngspice", "-b", f"benches/{deck.name}"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+
+
+def finish(process):
+    """Wait for a run started by start; its exit status and output."""
+    try:
+        output, _ = process.communicate(timeout=600)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail("ngspice ran past 600 s")
+    return subprocess.CompletedProcess(process.args, process.returncode, output, "")
 
 
 def figures(done):
-    """{name: value} of the deck's `name = value` lines; a run that failed has none."""
+    """{name: value} of the deck's `name = value` lines, from a run that exited 0."""
     if done.returncode != 0:
         raise AssertionError(f"ngspice exited with {done.returncode}: {done.stdout[-2000:]}")
     found = re.findall(r"^([a-z][a-z0-9_]*) = (\S+)$", done.stdout, flags=re.M)
@@ -42,8 +52,20 @@ def figures(done):
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    return figures(run(tmp_path_factory.mktemp("bench"), BENCH, schematic()))
+def runs(tmp_path_factory):
+    """The bench and the second deck on the schematic, and the bench on a netlist without K,
+    run side by side, one thread each."""
+    started = {
+        "bench": start(tmp_path_factory.mktemp("bench"), BENCH, schematic()),
+        "check": start(tmp_path_factory.mktemp("check"), CHECK, schematic()),
+        "no_k": start(tmp_path_factory.mktemp("no_k"), BENCH, re.sub(r"\bK\b", "K2", schematic())),
+    }
+    return {name: finish(process) for name, process in started.items()}
+
+
+@pytest.fixture(scope="module")
+def bench(runs):
+    return figures(runs["bench"])
 
 
 @pytest.mark.parametrize("corner, vdd", [("tt", 1.8), ("ss", 1.6)])
@@ -55,21 +77,20 @@ def test_error_rises_in_clk_high_holds_and_clears(bench, corner, vdd):
     assert bench[f"error_after_next_rise_{corner}"] < 0.1 * vdd
 
 
-def test_pulse_width_and_k_match_a_second_deck(bench, tmp_path):
+def test_pulse_width_and_k_match_a_second_deck(bench, runs):
     # The second deck counts P's 1 ps samples above half VDD and takes K's least sample.
-    check = figures(run(tmp_path, CHECK, schematic()))
+    check = figures(runs["check"])
     for edge in ("rise", "fall"):
         assert bench[f"p_width_{edge}_tt"] == pytest.approx(check[f"p_width_{edge}_tt"], rel=0.02)
     assert bench["k_min_low_change_tt"] == pytest.approx(check["k_min_low_change_tt"], abs=0.005)
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    done = run(tmp_path, BENCH, None)
+    done = finish(start(tmp_path, BENCH, None))
     assert done.returncode != 0
-    assert "could not find include file" in (done.stdout + done.stderr).lower()
+    assert "could not find include file" in done.stdout.lower()
 
 
-def test_a_netlist_without_k_fails(tmp_path):
-    done = run(tmp_path, BENCH, re.sub(r"\bK\b", "K2", schematic()))
-    assert done.returncode != 0
-    assert "error: measure klow failed at tt" in done.stdout
+def test_a_netlist_without_k_fails(runs):
+    assert runs["no_k"].returncode != 0
+    assert "error: measure klow failed at tt" in runs["no_k"].stdout
