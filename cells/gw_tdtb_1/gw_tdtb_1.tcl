@@ -357,8 +357,11 @@ proc latch_section {x0 mirror prefix} {
     gw::mcon [latch_x $o $dir [expr {$dB + 0.425}]] 0.935
 
     # CLKP (CLK) on met1 from CKB p's contact
+    # Past the contact the track is 0.14 um high, which leaves the router room for a cut on
+    # the output's join between it and the track above.
     gw::mcon [latch_x $o $dir [expr {$dB + 0.125}]] 1.48
-    latch_rect $o $dir met1 [expr {$dB - 0.02}] $width 1.365 1.595
+    latch_rect $o $dir met1 [expr {$dB - 0.02}] [expr {$dB + 0.27}] 1.365 1.595
+    latch_rect $o $dir met1 [expr {$dB + 0.27}] $width 1.365 1.505
 
     return [expr {$x0 + $width}]
 }
@@ -407,11 +410,13 @@ proc clk_section {x0 width} {
     gw::mcon $kp 1.48
     gw::rect met1 $x0 1.365 [expr {$kp + 0.145}] 1.595
     gw::mcon $kp 2.22
-    gw::rect met1 [expr {$kp - 0.145}] 2.105 [expr {$x0 + $width}] 2.335
+    gw::rect met1 [expr {$kp - 0.145}] 2.105 [expr {$kp + 0.145}] 2.335
+    gw::rect met1 $kp 2.195 [expr {$x0 + $width}] 2.335
 
     # CLK from its gate to the right latch
     gw::mcon [expr {$x1 - 0.125}] 1.48
-    gw::rect met1 [expr {$x1 - 0.27}] 1.365 [expr {$x0 + $width}] 1.595
+    gw::rect met1 [expr {$x1 - 0.27}] 1.365 [expr {$x1 + 0.02}] 1.595
+    gw::rect met1 $x1 1.365 [expr {$x0 + $width}] 1.505
 
     return [expr {$x0 + $width}]
 }
@@ -582,9 +587,9 @@ foreach {name x0 x1} [list pulse 0 [pulse_section 0] \
     }
 }
 
-# P over the latches, CLKP over elatch
+# P over the latches, CLKP over elatch, 0.14 um high there as the latches' upper track
 gw::rect met1 [expr {$xq - 0.1}] 0.385 [expr {$xd + 0.1}] 0.615
-gw::rect met1 [expr {$xe - 0.1}] 2.105 [expr {$xd + 0.1}] 2.335
+gw::rect met1 [expr {$xe - 0.1}] 2.195 [expr {$xd + 0.1}] 2.335
 
 # pins: inputs, VGND VNB VPB VPWR, outputs
 # Q and ERROR reach a track from their joins, ERROR into clk's margin, and CLK along its
