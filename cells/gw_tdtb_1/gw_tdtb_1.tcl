@@ -150,7 +150,7 @@ proc pulse_section {x0} {
     gw::rect li1 [expr {$c2 - 0.085}] $hb [expr {$h0 - 0.085}] [expr {$hb + 0.17}]
 
     # S2: n up to lane L and p down to the upper lane, both to MS3's gate, which joins them
-    # and lets S1 pass between; two cuts to the met1 track into the xor
+    # and lets S1 pass between, and two cuts to the met1 track into the xor
     gw::rect li1 [expr {$d0 - 0.085}] 0.26 [expr {$d0 + 0.085}] [expr {$ha + 0.17}]
     gw::rect li1 [expr {$d0 - 0.085}] $hc [expr {$d0 + 0.085}] 2.46
     gw::rect li1 [expr {$d0 - 0.085}] $ha $h1 [expr {$ha + 0.17}]
@@ -183,8 +183,8 @@ proc pulse_section {x0} {
 
 # latch: n  VGND [D] . [CKA] M [CKB] . [FB] VGND [MI] N  |  VGND [OUT] Q
 #        p  VPWR [D] . [CKA] M [CKB] . [FB] VPWR [MI] N  |  VPWR [OUT] Q
-# CKA is n CLKP (CLK) under p CLKN; CKB is n CLKN under p CLKP (CLK). The n gate of CKA runs on
-# in poly over M to the p gate of CKB, and CLKN joins the other two gates on met1 over M's join.
+# CKA is n CLKP (CLK) under p CLKN, and CKB is n CLKN under p CLKP (CLK). The n gate of CKA runs
+# on in poly over M to the p gate of CKB, and CLKN joins the other two gates on met1 over M's join.
 
 # x of a latch offset: from the left edge, or from the right edge when mirrored
 proc latch_x {origin dir d} { return [expr {$origin + $dir * $d}] }
@@ -327,18 +327,18 @@ proc latch_section {x0 mirror prefix} {
     # CKB n: a link at the diffusion's endcap out to its contact beside the jog, clear of it
     latch_rect $o $dir poly [expr {$dB - $half}] [expr {$dB + 0.56}] 0.73 0.88
     set c [latch_x $o $dir [expr {$dB + 0.425}]]
-    set li_ckbn [latch_pad $o $dir $c [expr {$dB + 0.425}] 0.85 y]
+    latch_pad $o $dir $c [expr {$dB + 0.425}] 0.85 y
 
     # CKA p: down to its contact over the jog, beside M's join
     gw::gate_line $xA $L 1.46 $pb
-    set li_ckap [latch_pad $o $dir $xA [expr {$dA - 0.125}] 1.54 y]
+    latch_pad $o $dir $xA [expr {$dA - 0.125}] 1.54 y
 
     # contacts of the other gates
-    set li_ckbp [latch_pad $o $dir $xB [expr {$dB + 0.125}] 1.395 y]
-    set li_d [latch_pad $o $dir $xD $dD 0.85 x]
-    set li_fb [latch_pad $o $dir $xF [expr {$dF + 0.06}] 0.85 x]
-    set li_mi [latch_pad $o $dir $xI [expr {$dI - 0.125}] 1.655 y]
-    set li_out [latch_pad $o $dir $xO [expr {$dO - 0.125}] 1.08 y]
+    latch_pad $o $dir $xB [expr {$dB + 0.125}] 1.395 y
+    latch_pad $o $dir $xD $dD 0.85 x
+    latch_pad $o $dir $xF [expr {$dF + 0.06}] 0.85 x
+    latch_pad $o $dir $xI [expr {$dI - 0.125}] 1.655 y
+    latch_pad $o $dir $xO [expr {$dO - 0.125}] 1.08 y
 
     # D in on lane L from the section edge
     latch_rect $o $dir li1 0 [expr {$dD + 0.165}] 0.85 1.02
@@ -398,7 +398,7 @@ proc clk_section {x0 width} {
     gw::gate_line $x2 $L $nt $pb
     gw::gate_line $x1 $L $nt $pb
     set li_clkn [gw::pad $x2 $L [expr {$x2 + 0.04}] 0.85 y]
-    set li_clk [gw::pad $x1 $L [expr {$x1 - 0.21}] 1.395 y]
+    gw::pad $x1 $L [expr {$x1 - 0.21}] 1.395 y
 
     # CLKN to its gate on lane L, and on met1 both ways
     gw::rect li1 [lindex $li_clkn 0] 0.85 [expr {$kn + 0.085}] 1.02

@@ -39,7 +39,8 @@ and yield/check.tcl proves every built cell against it (doc/yield.rst).
 `make benches` runs the decks of benches/ on the netlists that `signoff extract` writes, at
 tt_025C_1v80 and ss_100C_1v60. The figures of gw_dor4_1 and gw_tdp5_1 are from that run at
 7e9d213, and those of gw_tdtb_1 from the run at 7242bef, which gave the same figures for the
-other two cells.
+other two cells. `ngspice -b benches/tdtb_phases.sp` on gw_tdtb_1 extracted at 2462509, after
+its met1 tracks were trimmed for the router, prints the same figures.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
