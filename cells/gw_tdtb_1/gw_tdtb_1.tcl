@@ -569,8 +569,15 @@ proc grid_pin {name number xa xb xc j direction} {
     gw::pin $name $number $i $j $direction
 }
 
+# places: qlatch moves right of pulse, by grid steps of 0.005 um, until Q, CLK and ERROR each
+# find an hd track within reach of their li1 (grid_pin below)
 set xq [dict get $size pulse]
-set xc [expr {$xq + [dict get $size latch]}]
+while {1} {
+    set xc [expr {$xq + [dict get $size latch]}]
+    set u [expr {fmod($xc - [gw::f grid_x0] + 1e-6, [gw::f site])}]
+    if {$u >= 0.06 && $u <= 0.22 + 2e-6} { break }
+    set xq [expr {$xq + 0.005}]
+}
 set xe [expr {$xc + [dict get $size clk]}]
 set xd [expr {$xe + [dict get $size latch]}]
 set sites [expr {int(ceil(($xd + [dict get $size dyn]) / [gw::f site] - 1e-6))}]
