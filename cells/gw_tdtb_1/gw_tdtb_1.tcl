@@ -421,10 +421,13 @@ proc clk_section {x0 width} {
     return [expr {$x0 + $width}]
 }
 
-# nfets: K [P] F [CLKP] VGND [CLKP] FK [KB] K, then VGND [K] KB
-# pfets: K [CLKP] VPWR over the MFOOTK column [KB] K, then VPWR [K] KB
-# MFOOT and MFOOTK share one CLKP strap and gate contact. K runs on lane L from the left edge
-# to the inverter's gate, and KB crosses K's column on met1 to the keeper's gate.
+# nfets: VGND [CLKP] F [P] K [KB] FK [CLKP] VGND [K] KB, a width step at K
+# pfets: VPWR [KB] K [CLKP] VPWR [K] KB from MKP on, none under MFOOT and MP
+# K runs on lane L from the left edge under every gate to the inverter's gate, and MKP's
+# drain reaches it on met1. KB runs on li1 above the lane from the keeper's gate to the
+# inverter's drains, the n drain joining on met1. CLKP drops from its met1 track to both
+# gates, and MFOOT's gate turns left under the lane to its contact at the edge, so that
+# P's gate contact can sit left of MP.
 
 # Series node without a contact between gates ga and gb. At this pitch each gencell's
 # contact overlaps the other gate, so both gates are painted again with the device type
@@ -469,95 +472,96 @@ proc dyn_section {x0} {
 
     # columns
     set series [expr {$L + [gw::r poly_space]}]
+    set pitch [gw::contacted_pitch $L $L]
     set c0 [expr {$x0 + 0.285}]
     set g0 [expr {$c0 + 0.22}]
     set g1 [expr {$g0 + $series}]
     set g2 [expr {$g1 + [gw::step_pitch $L $L]}]
-    set g3 [expr {$g2 + $series}]
-    set c4 [expr {$g3 + 0.22}]
-    set g4 [expr {$g3 + [gw::break_pitch $L $L]}]
-    set c5 [expr {$g4 - 0.22}]
-    set c6 [expr {$g4 + 0.22}]
-    set pk [expr {$g1 - 0.22}]
+    set g3 [expr {$g2 + $pitch}]
+    set g4 [expr {$g3 + $pitch}]
+    set kp [expr {$g2 + 0.22}]
+    set cv [expr {$g3 + 0.22}]
+    set kb [expr {$g4 + 0.22}]
+    set vp [expr {$g2 - 0.305}]
 
     # devices
-    gw::nfet MP $g0 $wide $L
-    gw::nfet MFOOT $g1 $wide $L
-    gw::nfet MFOOTK $g2 $narrow $L
-    gw::nfet MKN $g3 $narrow $L
+    gw::nfet MFOOT $g0 $wide $L
+    gw::nfet MP $g1 $wide $L
+    gw::nfet MKN $g2 $narrow $L
+    gw::nfet MFOOTK $g3 $narrow $L
     gw::nfet MKBN $g4 $narrow $L
-    gw::pfet MPRE $g1 $narrow $L
-    gw::pfet MKP $g3 $narrow $L
+    gw::pfet MKP $g2 $narrow $L
+    gw::pfet MPRE $g3 $narrow $L
     gw::pfet MKBP $g4 $narrow $L
 
-    # F and FK without contacts, the VGND contact at the width step
+    # F and FK without contacts, K's n contact at the width step
     dyn_series $g0 $g1 $L $wide
-    dyn_series $g2 $g3 $L $narrow
+    gw::uncontact n [expr {$g2 + $L / 2.0}] [expr {$g3 - $L / 2.0}] $n0 $nlow
     gw::step n $g1 $L $wide $g2 $L $narrow
     gw::trim n [expr {$g1 + 0.135}] [expr {$g2 - 0.135}] $n0 $nlow 0.34 0.51
-    gw::rect li1 [expr {$g1 + 0.135}] 0 [expr {$g2 - 0.135}] 0.30
+    gw::rect li1 [expr {$g1 + 0.135}] 0.26 [expr {$g2 - 0.135}] 1.02
 
-    # one VPWR diffusion from MPRE to MKP, two cuts
-    gw::uncontact p [expr {$g1 + $L / 2.0}] [expr {$g3 - $L / 2.0}] $pbot $p1
-    foreach x [list [expr {$g1 + 0.22}] [expr {$g3 - 0.22}]] {
-        gw::rect pdiffc [expr {$x - 0.085}] 2.21 [expr {$x + 0.085}] 2.38
-    }
-    gw::rect li1 [expr {$g1 + 0.135}] 2.13 [expr {$g3 - 0.135}] $h
-
-    # K's left contact of two cuts, its li1 wide in x up to the lane
-    gw::trim n [expr {$c0 - 0.085}] [expr {$c0 + 0.085}] $n0 $ntop 0.275 0.785 x
-    gw::rect li1 [expr {$c0 - 0.165}] 0.275 [expr {$c0 + 0.165}] 1.02
+    # MKP's VPWR contact moved left, clear of K's li1 over MKP's gate
+    gw::uncontact p [expr {$g2 - 0.365}] [expr {$g2 - $L / 2.0}] $pbot $p1
+    gw::rect pdiff [expr {$vp - 0.145}] $pbot [expr {$g2 - $L / 2.0}] $p1
+    dyn_contact p $vp $narrow 2.13 $h
 
     # the other contacts
-    dyn_contact n $c4 $narrow 0.26 2.46
-    dyn_contact p $c4 $narrow 0.26 2.46
-    dyn_contact p $pk $narrow 0.85 2.46
-    dyn_contact n $c5 $narrow 0 0.59
-    dyn_contact p $c5 $narrow 2.13 $h
-    dyn_contact n $c6 $narrow 0.26 2.46
-    dyn_contact p $c6 $narrow 0.26 2.46
+    dyn_contact n $c0 $wide 0 0.59
+    dyn_contact n $cv $narrow 0 0.59
+    dyn_contact n $kb $narrow 0.26 0.59
+    dyn_contact p $kp $narrow 2.13 2.46
+    dyn_contact p $cv $narrow 2.13 $h
+    dyn_contact p $kb $narrow 1.195 2.46
 
     # gate lines
-    gw::gate_line $g0 $L $ntop 1.20
-    gw::gate_line $g1 $L $ntop $pbot
-    gw::gate_line $g2 $L $nlow 1.11
-    gw::gate_line $g3 $L $nlow $pbot
-    gw::gate_line $g4 $L $nlow $pbot
+    gw::gate_line $g0 $L $ntop 1.11
+    gw::gate_line $g1 $L $ntop 1.635
+    foreach g [list $g2 $g3 $g4] { gw::gate_line $g $L $nlow $pbot }
 
-    # CLKP: strap from MFOOT to MFOOTK under the lane, contact above it
-    gw::rect poly [expr {$g1 - $L / 2.0}] 0.96 [expr {$g2 + $L / 2.0}] 1.11
-    set li_clkp [gw::pad $g1 $L [expr {$g1 + 0.04}] 1.275 y]
-    gw::rect poly [expr {$g1 - $L / 2.0}] 1.11 [expr {[lindex $li_clkp 2] + 0.05}] 1.195
-    set xc [expr {$g1 + 0.125}]
-    gw::mcon $xc 1.36
+    # CLKP: MFOOT's gate under the lane to a contact at the edge, MPRE's contact above KB
+    set xa [expr {$x0 + 0.245}]
+    gw::rect poly [expr {$x0 + 0.11}] 0.96 [expr {$g0 + $L / 2.0}] 1.11
+    gw::rect poly [expr {$x0 + 0.11}] 0.96 [expr {$x0 + 0.38}] 1.195
+    gw::pad $xa $L [expr {$xa - 0.085}] 1.275 y
+    gw::mcon $xa 1.36
+    gw::rect met1 [expr {$xa - 0.115}] 1.215 [expr {$xa + 0.115}] 2.335
+    set xc [expr {$g3 + 0.005}]
+    gw::pad $g3 $L [expr {$xc - 0.085}] 1.655 y
+    gw::mcon $xc 1.74
+    gw::rect met1 [expr {$xc - 0.115}] 1.595 [expr {$xc + 0.115}] 2.335
     gw::rect met1 $x0 2.105 [expr {$xc + 0.115}] 2.335
-    gw::rect met1 [expr {$xc - 0.115}] 1.215 [expr {$xc + 0.115}] 2.335
 
-    # P: contact left of MP, clear of K's rise to the lane and of the pfet contact's drop
-    gw::pad $g0 $L [expr {$g0 - 0.285}] 1.275 y
-    set xp [expr {$g0 - 0.20}]
-    gw::mcon $xp 1.36
+    # P: contact left of MP, up from its met1 track
+    set xp [expr {$g1 - 0.06}]
+    gw::pad $g1 $L [expr {$xp - 0.085}] 1.385 y
+    gw::mcon $xp 1.47
     gw::rect met1 $x0 0.385 [expr {$xp + 0.115}] 0.615
-    gw::rect met1 [expr {$xp - 0.115}] 0.385 [expr {$xp + 0.115}] 1.505
+    gw::rect met1 [expr {$xp - 0.115}] 0.385 [expr {$xp + 0.115}] 1.615
 
-    # K: lane L from the left edge to the inverter's gate contact
-    set li_k [gw::pad $g4 $L [expr {$g4 - 0.29}] 0.85 x]
+    # K: lane L from the left edge to the inverter's gate, MKP's drain down on met1
+    set li_k [gw::pad $g4 $L [expr {$g4 - 0.085}] 0.85 x]
     gw::rect li1 $x0 0.85 [lindex $li_k 2] 1.02
-    gw::net_label K $c4 1.30
+    gw::net_label K [expr {$g1 + 0.22}] 0.935
+    set xk [expr {$kp - 0.18}]
+    gw::rect li1 [expr {$xk - 0.085}] 2.13 [expr {$kp + 0.085}] 2.46
+    gw::rect li1 [expr {$xk - 0.085}] 1.76 [expr {$xk + 0.085}] 2.46
+    gw::mcon $xk 1.845
+    gw::mcon $xk 0.935
+    gw::mcon [expr {$xk + 0.36}] 0.935
+    gw::rect met1 [expr {$xk - 0.145}] 0.82 [expr {$xk + 0.145}] 1.96
+    gw::rect met1 [expr {$xk - 0.145}] 0.82 [expr {$xk + 0.505}] 1.05
 
-    # KB: keeper gate contact left of K's column, met1 across to the inverter's drains
-    gw::pad $g3 $L [expr {$g3 - 0.21}] 1.41 y
-    set xk [expr {$g3 - 0.125}]
-    gw::mcon $xk 1.495
-    gw::mcon $c6 1.495
-    gw::mcon $c6 1.855
-    gw::rect met1 [expr {$xk - 0.145}] 1.38 [expr {$c6 + 0.115}] 1.61
-    gw::rect met1 [expr {$c6 - 0.115}] 1.35 [expr {$c6 + 0.115}] 2.0
+    # KB: keeper gate contact, li1 over the lane to the inverter's drains, met1 to the n drain
+    gw::pad $g2 $L [expr {$g2 - 0.085}] 1.195 x
+    gw::rect li1 [expr {$g2 - 0.165}] 1.195 [expr {$kb + 0.085}] 1.365
+    foreach y {0.50 1.28 1.64} { gw::mcon $kb $y }
+    gw::rect met1 [expr {$kb - 0.145}] 0.385 [expr {$kb + 0.145}] 1.785
 
-    return [expr {$c6 + 0.285}]
+    return [expr {$kb + 0.285}]
 }
 
-set size [dict create pulse 5.705 latch 4.405 clk 1.56 dyn 3.22]
+set size [dict create pulse 5.705 latch 4.405 clk 1.56 dyn 2.73]
 
 # pin on the first hd track from xa to xb in row j, with li1 from the track back to xc
 proc grid_pin {name number xa xb xc j direction} {
@@ -608,4 +612,4 @@ gw::pin D 2 1 4 input
 gw::supply_pins 3 4 5 6
 grid_pin ERROR 7 [expr {$xc + 1.62}] $x_error $x_error 4 output
 grid_pin Q 8 $x_q [expr {$xc - 0.06}] $x_q 4 output
-gw::net_label P [expr {$xd + 0.305}] 1.485
+gw::net_label P [expr {$xd + 0.81}] 1.60
