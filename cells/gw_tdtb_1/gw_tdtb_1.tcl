@@ -563,23 +563,46 @@ proc dyn_section {x0} {
 
 set size [dict create pulse 5.705 latch 4.405 clk 1.56 dyn 2.73]
 
-# pin on the first hd track from xa to xb in row j, with li1 from the track back to xc
-proc grid_pin {name number xa xb xc j direction} {
-    set i [expr {int(ceil(($xa - [gw::f grid_x0]) / [gw::f site] - 1e-6))}]
+# first hd track whose crossing lies on li1 from lo to hi, or none
+proc track_in {lo hi} {
+    set i [expr {int(ceil(($lo + 0.005 - [gw::f grid_x0]) / [gw::f site] - 1e-6))}]
     set x [expr {[gw::f grid_x0] + $i * [gw::f site]}]
-    if {$x > $xb + 1e-6} { error "gw_tdtb_1: no hd track for $name from $xa to $xb" }
+    if {$x > $hi - 0.005 + 1e-6} { return {} }
+    return $i
+}
+
+# Pin on li1 from its net's shape at xc to an hd track, the li1 kept within lo and hi, where
+# the spacing to the next shapes ends. The track may lie near the li1's end.
+proc track_pin {name number lo hi xc j direction} {
+    set i [track_in $lo $hi]
+    if {$i eq ""} { error "gw_tdtb_1: no hd track for $name from $lo to $hi" }
+    set x [expr {[gw::f grid_x0] + $i * [gw::f site]}]
     set y [expr {[gw::f grid_y0] + $j * [gw::f grid_dy]}]
-    gw::rect li1 [expr {min($x, $xc) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $xc) + 0.085}] [expr {$y + 0.085}]
+    set x0 [expr {max($lo, min($x, $xc) - 0.085)}]
+    set x1 [expr {min($hi, max($x, $xc) + 0.085)}]
+    gw::rect li1 $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
     gw::pin $name $number $i $j $direction
 }
 
-# places: qlatch moves right of pulse, by grid steps of 0.005 um, until Q, CLK and ERROR each
-# find an hd track within reach of their li1 (grid_pin below)
+# reach of the pins' li1 from clk's left edge xc: Q from its join to 0.175 um short of CLKP's
+# join, CLK from 0.175 um past CLKP's join to its gate contact, ERROR from 0.175 um past
+# CLKN's join to its own
+proc pin_reach {xc} {
+    return [dict create \
+        Q [list [expr {$xc - 0.37}] [expr {$xc + 0.025}] [expr {$xc - 0.285}]] \
+        CLK [list [expr {$xc + 0.545}] [expr {$xc + 1.015}] [expr {$xc + 0.93}]] \
+        ERROR [list [expr {$xc + 1.535}] [expr {$xc + 1.93}] [expr {$xc + 1.845}]]]
+}
+
+# places: qlatch moves right of pulse, by grid steps of 0.005 um, until every pin finds a track
 set xq [dict get $size pulse]
 while {1} {
     set xc [expr {$xq + [dict get $size latch]}]
-    set u [expr {fmod($xc - [gw::f grid_x0] + 1e-6, [gw::f site])}]
-    if {$u >= 0.06 && $u <= 0.22 + 2e-6} { break }
+    set found 1
+    dict for {name reach} [pin_reach $xc] {
+        if {[track_in {*}[lrange $reach 0 1]] eq ""} { set found 0 }
+    }
+    if {$found} { break }
     set xq [expr {$xq + 0.005}]
 }
 set xe [expr {$xc + [dict get $size clk]}]
@@ -603,13 +626,10 @@ gw::rect met1 [expr {$xq - 0.1}] 0.385 [expr {$xd + 0.1}] 0.615
 gw::rect met1 [expr {$xe - 0.1}] 2.195 [expr {$xd + 0.1}] 2.335
 
 # pins: inputs, VGND VNB VPB VPWR, outputs
-# Q and ERROR reach a track from their joins, ERROR into clk's margin, and CLK along its
-# gate contact's row over the rail contact, each 0.175 um clear of clk's output joins.
-set x_q [expr {$xq + 4.12}]
-set x_error [expr {$xe + 0.285}]
-grid_pin CLK 1 [expr {$xc + 0.63}] [expr {$xc + 0.93}] [expr {$xc + 0.93}] 4 input
+set reach [pin_reach $xc]
+track_pin CLK 1 {*}[dict get $reach CLK] 4 input
 gw::pin D 2 1 4 input
 gw::supply_pins 3 4 5 6
-grid_pin ERROR 7 [expr {$xc + 1.62}] $x_error $x_error 4 output
-grid_pin Q 8 $x_q [expr {$xc - 0.06}] $x_q 4 output
+track_pin ERROR 7 {*}[dict get $reach ERROR] 4 output
+track_pin Q 8 {*}[dict get $reach Q] 4 output
 gw::net_label P [expr {$xd + 0.81}] 1.60
