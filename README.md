@@ -11,15 +11,16 @@ sky130_fd_pr devices made by magic::gencell. No kit layout is copied.
 |---|---|---|---|---|
 | gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
 | gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
-| gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge; dynamic node K, pulse P | 42 | 52.55 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
+| gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge; dynamic node K, pulse P | 41 | 51.30 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 | gw_ditd_1 | the second detector | | | not built (signoff/pending) |
 
 Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2). No hd
 cell has gw_tdp5_1's function, and sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2).
-gw_tdtb_1 holds 52 devices in 3.5 times the area of sky130_fd_sc_hd__dlxtp_1 (12 sites,
-15.01 um2, 18 devices), whose function is that of gw_tdtb_1's latch Q alone. The areas of gw_tdp5_1 and gw_dor4_1 are
-signoff's CELL.area_um2 from `signoff run signoff/guard_window.toml` at 7e9d213, that of
-gw_tdtb_1 from the same run at 7242bef, and the sites the LEF's SIZE. gw_tdp5_1 and gw_dor4_1
+gw_tdtb_1 holds 52 devices in 3.4 times the area of sky130_fd_sc_hd__dlxtp_1 (12 sites,
+15.01 um2, 18 devices), whose function is that of gw_tdtb_1's latch Q alone. The areas of
+gw_tdp5_1 and gw_dor4_1 are signoff's CELL.area_um2 from `signoff run
+signoff/guard_window.toml` at 7e9d213, that of gw_tdtb_1 from the same run at aced09e, and the
+sites the LEF's SIZE. gw_tdp5_1 and gw_dor4_1
 were 24 and 12 sites before neighbouring devices shared their diffusion.
 
 gw_tdtb_1 is drawn as five sections side by side: the pulse generator (D inverter, three
@@ -38,9 +39,8 @@ and yield/check.tcl proves every built cell against it (doc/yield.rst).
 
 `make benches` runs the decks of benches/ on the netlists that `signoff extract` writes, at
 tt_025C_1v80 and ss_100C_1v60. The figures of gw_dor4_1 and gw_tdp5_1 are from that run at
-7e9d213, and those of gw_tdtb_1 from the run at 7242bef, which gave the same figures for the
-other two cells. `ngspice -b benches/tdtb_phases.sp` on gw_tdtb_1 extracted at 2462509, after
-its met1 tracks were trimmed for the router, prints the same figures.
+7e9d213, and `make benches` at 7242bef gave the same. Those of gw_tdtb_1 are from
+`ngspice -b benches/tdtb_phases.sp` on gw_tdtb_1 extracted at aced09e.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -54,8 +54,8 @@ its met1 tracks were trimmed for the router, prints the same figures.
 | gw_tdtb_1 ERROR before and after a D change 2 ns into CLK high | 0.0, 1.80 V | 0.0, 1.60 V |
 | gw_tdtb_1 ERROR in the following CLK low, and after a D change 2 ns into it | 1.80, 1.80 V | 1.60, 1.60 V |
 | gw_tdtb_1 ERROR after the next rising CLK edge with no D change | 0.0 V | 0.0 V |
-| gw_tdtb_1 lowest K over the CLK low with the D change (charge sharing) | 1.780 V | 1.584 V |
-| gw_tdtb_1 P pulse after a rising and a falling D, 5 fF on ERROR and Q | 322, 329 ps | 595, 582 ps |
+| gw_tdtb_1 lowest K over the CLK low with the D change (charge sharing) | 1.781 V | 1.585 V |
+| gw_tdtb_1 P pulse after a rising and a falling D, 5 fF on ERROR and Q | 320, 326 ps | 593, 578 ps |
 
 gw_dor4_1's rise misses its target of 1.4 times or4_1's, and signoff/pending gives the reason.
 gw_tdtb_1's P pulses are wider than on its schematic, where the same deck gives 227 and 205 ps
@@ -66,15 +66,15 @@ long-channel chain slows it. The window study sizes the chain.
 
 `make yield` runs yield/check.tcl on every built cell and prints one report a cell, and
 `make test` runs it beside signoff. A landing is doubled when it holds two or more cuts, and
-single when a second cut does not fit (doc/yield.rst). With `make yield` at 7242bef every cell
+single when a second cut does not fit (doc/yield.rst). With `make yield` at aced09e every cell
 passes, and `/usr/bin/time magic -dnull -noconsole -norcfile yield/check.tcl CELL` gives the
 time, the median of three runs, of which Magic's start takes 0.13 s.
 
 | cell | doubled landings | single landings | checker time |
 |---|---|---|---|
-| gw_tdp5_1 | 22 | 38 | 0.3 s |
-| gw_dor4_1 | 4 | 24 | 0.8 s |
-| gw_tdtb_1 | 24 | 92 | 1.8 s |
+| gw_tdp5_1 | 22 | 38 | 0.2 s |
+| gw_dor4_1 | 4 | 24 | 0.4 s |
+| gw_tdtb_1 | 23 | 95 | 1.1 s |
 
 ## Set-up
 
