@@ -112,19 +112,20 @@ on PATH, and runs `make test`.
 
 ## CI time
 
-Measured on 2026-12-20 at c31603a in clean clones (`git clone . /tmp/x`), each step timed alone
+Measured on 2026-12-20 at a60a22f in clean clones (`git clone . /tmp/x`), each step timed alone
 with /usr/bin/time and an empty HOME. The 2-core column ran under `taskset -c 0,1`. Times of
-the same step vary by up to a third from run to run on this machine.
+the same step vary by up to a half from run to run on this machine: the same CI run at c31603a,
+with the same tests, took 65 s on 8 cores.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| cells (three Magic runs) | `make -j8 cells` / `make -j2 cells` | 2.1 s | 1.8 s |
-| test environment, first run only | `make build/venv/requirements.txt` | 9.9 s | 6.3 s |
-| signoff, whole run | `signoff run signoff/guard_window.toml` | 18.8 s | 18.3 s |
-| yield checker, three cells | `make -j8 yield` / `make -j2 yield` | 2.4 s | 1.4 s |
-| pytest (69 tests, three ngspice runs side by side among them) | `build/venv/bin/python -m pytest -q tests` | 51.9 s | 36.6 s |
-| CI, whole, with apt-get and the test environment | `bash .ci/run` | 65 s | 54 s |
-| benches, not in CI, in the working checkout at 7242bef | `make benches` | 166 s | not run |
+| cells (three Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.0 s | 2.5 s |
+| test environment, first run only | `make build/venv/requirements.txt` | 5.0 s | 5.8 s |
+| signoff, whole run | `signoff run signoff/guard_window.toml` | 8.7 s | 15.5 s |
+| yield checker, three cells | `make -j8 yield` / `make -j2 yield` | 1.1 s | 1.3 s |
+| pytest (69 tests, three ngspice runs side by side among them) | `build/venv/bin/python -m pytest -q tests` | 32.8 s | 33.4 s |
+| CI, whole, with apt-get and the test environment | `bash .ci/run` | 57 s | 58 s |
+| benches, not in CI, in the working checkout at a60a22f | `make benches` | 83 s | not run |
 
 Characterisation, routing and the study are not built yet. Each item that adds one renews this
 table.
