@@ -201,26 +201,6 @@ proc latch_pad {origin dir xg d y0 enc} {
     return [gw::pad $xg 0.15 $cx $y0 $enc]
 }
 
-# Contact at offset d: n or p, licon from y0 to y1, li1 enclosure x or y. Everything between
-# the gate edges ga and gb is cleared first, because gencell draws a contact beside every gate.
-proc latch_contact {origin dir side ga gb d0 d1 d y0 y1 enc} {
-    set diff [expr {$side eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$side eq "n" ? "ndiffc" : "pdiffc"}]
-    set a [latch_x $origin $dir $ga]
-    set b [latch_x $origin $dir $gb]
-    gw::box [expr {min($a, $b)}] [expr {$d0 - 0.02}] [expr {max($a, $b)}] [expr {$d1 + 0.02}]
-    erase li1
-    erase $cont
-    gw::rect $diff [expr {min($a, $b)}] $d0 [expr {max($a, $b)}] $d1
-    set c [latch_x $origin $dir $d]
-    gw::rect $cont [expr {$c - 0.085}] $y0 [expr {$c + 0.085}] $y1
-    switch $enc {
-        x { gw::rect li1 [expr {$c - 0.165}] $y0 [expr {$c + 0.165}] $y1 }
-        y { gw::rect li1 [expr {$c - 0.085}] [expr {$y0 - 0.08}] [expr {$c + 0.085}] [expr {$y1 + 0.08}] }
-        none {}
-    }
-}
-
 # series node with no contact between the gate edges ga and gb
 proc latch_bare {origin dir side ga gb d0 d1} {
     set diff [expr {$side eq "n" ? "ndiff" : "pdiff"}]
@@ -231,6 +211,20 @@ proc latch_bare {origin dir side ga gb d0 d1} {
     erase li1
     erase $cont
     gw::rect $diff [expr {min($a, $b)}] $d0 [expr {max($a, $b)}] $d1
+}
+
+# Contact at offset d: n or p, licon from y0 to y1, li1 enclosure x or y. Everything between
+# the gate edges ga and gb is cleared first, because gencell draws a contact beside every gate.
+proc latch_contact {origin dir side ga gb d0 d1 d y0 y1 enc} {
+    latch_bare $origin $dir $side $ga $gb $d0 $d1
+    set cont [expr {$side eq "n" ? "ndiffc" : "pdiffc"}]
+    set c [latch_x $origin $dir $d]
+    gw::rect $cont [expr {$c - 0.085}] $y0 [expr {$c + 0.085}] $y1
+    switch $enc {
+        x { gw::rect li1 [expr {$c - 0.165}] $y0 [expr {$c + 0.165}] $y1 }
+        y { gw::rect li1 [expr {$c - 0.085}] [expr {$y0 - 0.08}] [expr {$c + 0.085}] [expr {$y1 + 0.08}] }
+        none {}
+    }
 }
 
 # One latch, 4.405 um wide, data in from the left (from the right when mirrored), clocks from
