@@ -20,8 +20,8 @@ gw_tdtb_1 holds 52 devices in 3.4 times the area of sky130_fd_sc_hd__dlxtp_1 (12
 15.01 um2, 18 devices), whose function is that of gw_tdtb_1's latch Q alone. The areas of
 gw_tdp5_1 and gw_dor4_1 are signoff's CELL.area_um2 from `signoff run
 signoff/guard_window.toml` at 7e9d213, that of gw_tdtb_1 from the same run at aced09e, and the
-sites the LEF's SIZE. gw_tdp5_1 and gw_dor4_1
-were 24 and 12 sites before neighbouring devices shared their diffusion.
+sites the LEF's SIZE. gw_tdp5_1 and gw_dor4_1 were 24 and 12 sites before neighbouring devices
+shared their diffusion.
 
 gw_tdtb_1 is drawn as five sections side by side: the pulse generator (D inverter, three
 long-channel inverters and the XOR that makes P), the Q latch, the clock inverters, the ERROR
