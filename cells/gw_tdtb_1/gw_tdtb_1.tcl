@@ -227,6 +227,9 @@ proc latch_contact {origin dir side ga gb d0 d1 d y0 y1 enc} {
     }
 }
 
+# offset of the output's join from the latch's data edge
+proc latch_output {} { return 4.12 }
+
 # One latch, 4.405 um wide, data in from the left (from the right when mirrored), clocks from
 # the other side. prefix names the devices, net labels come from the caller.
 proc latch_section {x0 mirror prefix} {
@@ -255,7 +258,7 @@ proc latch_section {x0 mirror prefix} {
     set dN 3.115
     set dO 3.90
     set dV 3.68
-    set dQ 4.12
+    set dQ [latch_output]
     foreach name {D A M B F R I N O V Q} {
         set x$name [latch_x $o $dir [set d$name]]
     }
@@ -360,16 +363,21 @@ proc latch_section {x0 mirror prefix} {
     return [expr {$x0 + $width}]
 }
 
+# columns of the clock inverters: gates x2 (CLKN) and x1 (CLK), output joins kp and kn
+proc clk_columns {x0 width} {
+    set x2 [expr {$x0 + $width - 1.055}]
+    set x1 [expr {$x2 + 0.55}]
+    return [dict create x2 $x2 x1 $x1 kp [expr {$x2 - 0.22}] kn [expr {$x1 + 0.22}]]
+}
+
 # clock inverters: n  CLKP [CLKN] VGND [CLK] CLKN, the same over them in p
 proc clk_section {x0 width} {
     set L 0.15
     set n0 [gw::f ndiff_y0]
     set p1 [gw::f pdiff_y1]
-    set x2 [expr {$x0 + $width - 1.055}]
-    set x1 [expr {$x2 + 0.55}]
-    set kp [expr {$x2 - 0.22}]
+    set columns [clk_columns $x0 $width]
+    dict with columns {}
     set kg [expr {$x2 + 0.275}]
-    set kn [expr {$x1 + 0.22}]
     gw::nfet CKPN $x2 0.42 $L
     gw::pfet CKPP $x2 0.64 $L
     gw::nfet CKNN $x1 0.42 $L
@@ -578,14 +586,19 @@ proc track_pin {name number lo hi xc j direction} {
     gw::pin $name $number $i $j $direction
 }
 
-# reach of the pins' li1 from clk's left edge xc: Q from its join to 0.175 um short of CLKP's
-# join, CLK from 0.175 um past CLKP's join to its gate contact, ERROR from 0.175 um past
-# CLKN's join to its own
-proc pin_reach {xc} {
+# reach of the pins' li1 around clk at xc: Q from its join to 0.175 um short of CLKP's join,
+# CLK from 0.175 um past CLKP's join to its gate contact, ERROR from 0.175 um past CLKN's join
+# to its own
+proc pin_reach {xc size} {
+    set columns [clk_columns $xc [dict get $size clk]]
+    dict with columns {}
+    set edge [expr {0.085 + 0.175}]
+    set q [expr {$xc - [dict get $size latch] + [latch_output]}]
+    set error [expr {$xc + [dict get $size clk] + [dict get $size latch] - [latch_output]}]
     return [dict create \
-        Q [list [expr {$xc - 0.37}] [expr {$xc + 0.025}] [expr {$xc - 0.285}]] \
-        CLK [list [expr {$xc + 0.545}] [expr {$xc + 1.015}] [expr {$xc + 0.93}]] \
-        ERROR [list [expr {$xc + 1.535}] [expr {$xc + 1.93}] [expr {$xc + 1.845}]]]
+        Q [list [expr {$q - 0.085}] [expr {$kp - $edge}] $q] \
+        CLK [list [expr {$kp + $edge}] [expr {$x1 - 0.04}] [expr {$x1 - 0.125}]] \
+        ERROR [list [expr {$kn + $edge}] [expr {$error + 0.085}] $error]]
 }
 
 # places: qlatch moves right of pulse, by grid steps of 0.005 um, until every pin finds a track
@@ -593,7 +606,7 @@ set xq [dict get $size pulse]
 while {1} {
     set xc [expr {$xq + [dict get $size latch]}]
     set found 1
-    dict for {name reach} [pin_reach $xc] {
+    dict for {name reach} [pin_reach $xc $size] {
         if {[track_in {*}[lrange $reach 0 1]] eq ""} { set found 0 }
     }
     if {$found} { break }
@@ -620,7 +633,7 @@ gw::rect met1 [expr {$xq - 0.1}] 0.385 [expr {$xd + 0.1}] 0.615
 gw::rect met1 [expr {$xe - 0.1}] 2.195 [expr {$xd + 0.1}] 2.335
 
 # pins: inputs, VGND VNB VPB VPWR, outputs
-set reach [pin_reach $xc]
+set reach [pin_reach $xc $size]
 track_pin CLK 1 {*}[dict get $reach CLK] 4 input
 gw::pin D 2 1 4 input
 gw::supply_pins 3 4 5 6
