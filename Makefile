@@ -43,10 +43,14 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # extracted netlists
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) build/extracted/sky130_fd_sc_hd__or4_1.spice
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(CONFIG) $* --to build/extracted
+
+# the kit's or4_1 for benches/dor4_vs_or4.sp, extracted from the kit's own layout
+build/extracted/sky130_fd_sc_hd__or4_1.spice: $(CONFIG)
+	signoff extract $(CONFIG) sky130_fd_sc_hd__or4_1 --to build/extracted
 
 # ngspice benches
 # The decks run one at a time because they write their scratch files under build/benches.
@@ -67,14 +71,14 @@ $(VENV)/requirements.txt: tests/requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r tests/requirements.txt
 	cp tests/requirements.txt $@
 
-pytest: cells $(VENV)/requirements.txt
+pytest: cells extracted $(VENV)/requirements.txt
 	$(VENV)/bin/python -m pytest -q tests
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # signoff, yield checker, pytest, pending list
-test: cells $(VENV)/requirements.txt
+test: cells extracted $(VENV)/requirements.txt
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory yield || status=1; \

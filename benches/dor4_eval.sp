@@ -17,7 +17,8 @@ while k le 2
   set vdd = $vdds[$&k]
 
   * the kit's path goes through a file because circbyline lowercases its lines
-  echo .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice $c > build/benches/dor4_eval_kit.inc
+  * ngspice puts in PDK_ROOT from the environment, and without it the library is not found and the run stops
+  shell sh -c "rm -f build/benches/dor4_eval_kit.inc; echo .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $c > build/benches/dor4_eval_kit.inc"
 
   circbyline dor4_eval $c
   circbyline .include build/benches/dor4_eval_kit.inc

@@ -17,8 +17,8 @@ while k le 2
   set vdd = $vdds[$&k]
 
   * the kit's paths go through a file because circbyline lowercases its lines
-  echo .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice $c > build/benches/tdp5_pulse_kit.inc
-  echo .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice >> build/benches/tdp5_pulse_kit.inc
+  * ngspice puts in PDK_ROOT from the environment, and without it the library is not found and the run stops
+  shell sh -c "rm -f build/benches/tdp5_pulse_kit.inc; echo .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $c > build/benches/tdp5_pulse_kit.inc; echo .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice >> build/benches/tdp5_pulse_kit.inc"
 
   circbyline tdp5_pulse $c
   circbyline .include build/benches/tdp5_pulse_kit.inc

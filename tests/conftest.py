@@ -8,7 +8,17 @@ import tempfile
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def kit_root():
+    """The kit's root from the environment; a test that needs it fails without PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: the kit's root must come from the environment")
+    return pathlib.Path(os.environ["PDK_ROOT"])
+
+
+def magicrc():
+    return kit_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 def tcl(script, check=True):

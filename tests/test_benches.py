@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 
 NETLIST = ROOT / "tests" / "cases" / "gw_dor4_1_schematic.spice"
-KEEPER = "X7 dyn X f VNB sky130_fd_pr__nfet_01v8 w=0.48 l=0.15\n"
+KEEPER = "X7 dyn X f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15\n"
 
 
 def keeper_bench(tmp_path, netlist):
@@ -27,7 +27,7 @@ def keeper_bench(tmp_path, netlist):
 @pytest.mark.parametrize("change", ["missing", "doubled"])
 def test_a_netlist_without_exactly_one_keeper_fails(tmp_path, change):
     text = NETLIST.read_text()
-    text = text.replace(KEEPER, "") if change == "missing" else text.replace(KEEPER, KEEPER + KEEPER.replace("X7", "X10"))
+    text = text.replace(KEEPER, "") if change == "missing" else text.replace(KEEPER, KEEPER + KEEPER.replace("X7", "X11"))
     done = keeper_bench(tmp_path, text)
     assert done.returncode != 0
     assert "the keeper nfet filter does not match exactly one line" in done.stdout + done.stderr

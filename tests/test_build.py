@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import MAGICRC, ROOT
+from conftest import ROOT, magicrc
 
 CELLS = ["gw_tdp5_1", "gw_dor4_1"]
 
@@ -14,7 +14,7 @@ def test_unknown_cell_fails_and_names_it(tmp_path):
     if not shutil.which("magic"):
         pytest.fail("magic is not on PATH")
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/build.tcl", "gw_nocell_1"],
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "layout/build.tcl", "gw_nocell_1"],
                           cwd=tmp_path, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
     assert done.returncode == 1
     assert "gw_nocell_1" in done.stderr

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import MAGICRC, ROOT, numbers, tcl, yield_rules
+from conftest import ROOT, magicrc, numbers, tcl, yield_rules
 
 DIFF_SPACE = float(yield_rules()["ys_diff"]["required"])
 
@@ -62,7 +62,7 @@ def magic(tmp_path, script):
         pytest.fail("magic is not on PATH")
     path = tmp_path / "probe.tcl"
     path.write_text(f"source {ROOT / 'layout' / 'gw_layout.tcl'}\ngw::cell_begin gw_probe 8\n{script}\nquit -noprompt\n")
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(path)],
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(path)],
                           cwd=tmp_path, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stderr
     return [line.removeprefix("result: ") for line in done.stdout.splitlines() if line.startswith("result: ")]

@@ -4,7 +4,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import MAGICRC, ROOT
+from conftest import ROOT, magicrc
 
 CASES = ROOT / "tests" / "cases" / "yield_cases.tcl"
 TABLE = ROOT / "yield" / "rules.tsv"
@@ -25,7 +25,7 @@ def cases(tmp_path_factory):
     """Reports of every drawn case, by name."""
     base = tmp_path_factory.mktemp("yield")
     gds, library, out = base / "gds", base / "library", base / "out"
-    drawn = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(CASES), str(gds)],
+    drawn = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(CASES), str(gds)],
                            capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
     names = sorted(path.stem for path in gds.glob("*.gds"))
     assert drawn.returncode == 0 and len(names) == 25, drawn.stdout[-2000:] + drawn.stderr[-2000:]
