@@ -1,8 +1,9 @@
 guard-window: review table
 ==========================
 
-This table lists every finding of "guard-window: design review of the plan", both rounds,
-and the four cases of the second review (issue 7). Each row gives the failing case, its
+This table lists every finding of "guard-window: design review of the plan", all three
+rounds, the four cases of the second review (issue 7), and the unequal comparison of
+gw_dor4_1 with or4_1 that the third round reviewed. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A row states
 only what was run. A part that is not built yet is named by its item of the Order in
 "guard-window: architecture", written "Order N", and is not counted as a pass. Severity is
@@ -158,8 +159,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - An nfet and a pfet driven by one signal share a column and its gate contact, and a
        second row is used only where the column's widths add up to about 1.2 um or less.
        gw_dor4_1's input columns carry no pfet.
-     - cells/gw_dor4_1/gw_dor4_1.tcl: MKP, MPRE and MPO stand over the MKN, MFOOT and MNO
-       columns, each sharing its column's gate contact, and the input columns carry no pfet.
+     - cells/gw_dor4_1/gw_dor4_1.tcl: MKP, MPRE and MPO1 stand over the MKN, MFOOT and MNO
+       columns, each sharing its column's gate contact, MPO2 has a column of its own, and
+       the input columns carry no pfet.
        signoff's drc and lvs pass on it in ``make test``. tests/test_frame_geometry.py
        holds the pitch procs to hand values.
    * - D2
@@ -178,9 +180,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - high
      - MKN stays, and the hold row measures both starts (DYN high, and DYN low after the
        input falls) and reports the lesser, as the second review's case 3 asks.
-     - ``ngspice -b benches/dor4_keeper_low.sp`` at 7e9d213: DYN stays in its band for
-       10000 us from both starts at tt_025C_1v80 and ss_100C_1v60. Study row dor4_hold
-       not built yet, Order 10.
+     - benches/dor4_keeper_low.sp in ``make extracted benches`` at d3680cd: DYN stays in
+       its band for 10000 us from both starts at tt_025C_1v80 and ss_100C_1v60. Study row
+       dor4_hold not built yet, Order 10.
    * - D4
      - gw_ditd_1's Liberty had RESET arcs only, though ERROR rises on a D change in CLK
        high and falls on an on-time D change in CLK low, so signoff's liberty check fails
@@ -206,12 +208,56 @@ run is wrong or void, and low for budgets and housekeeping.
      - tdtb_hold and dor4_hold require 10 ms with the clock stopped, each node within 20%
        of VDD of its rail, from both starts, and the quiet span runs at tmax 1 us.
        Leakage figures come from ngspice only.
-     - ``ngspice -b benches/dor4_keeper_low.sp`` at 7e9d213: a copy of gw_dor4_1 without
-       MKN leaves the band after 2272 us at tt_025C_1v80, but at ss_100C_1v60 its DYN
-       rises to 40 mV in 10 ms and stays in the band, so this bench tells a missing MKN
+     - benches/dor4_keeper_low.sp in ``make extracted benches`` at d3680cd: a copy of
+       gw_dor4_1 without MKN leaves the band after 4076 us at tt_025C_1v80, but at
+       ss_100C_1v60 its DYN stays in the band for 10 ms, so this bench tells a missing MKN
        at tt only. The deck sets gmin to 1e-15 S because ngspice's default of 1e-12 S
        leaks as much as the devices. tdtb_hold, dor4_hold and keeper_removed not built
        yet, Order 10.
+   * - E1
+     - A DITD error captured by gw_dor4_1 is cleared by the bit's next on-time change in
+       CLK low, and a model written as CLK&(A|B|C|D) drops X while the cell holds it.
+     - high
+     - MKN holds DYN low, so X stays high until gw_dor4_1's clock falls, in the cell and in
+       its Verilog model. The Liberty function holds for inputs that only rise.
+     - cells/gw_dor4_1/gw_dor4_1.v holds X until CLK falls. benches/dor4_keeper_low.sp
+       holds DYN low after the only high input has fallen (row D3). The block's gate-level
+       test not built yet, Order 7.
+   * - E2
+     - A DITD error on a bit that keeps its value is captured again in every cycle until
+       acknowledged, so one late arrival counts more than once on bits 4 to 7.
+     - high
+     - gw_tdp5_1 clears the DITDs in every CLK low after the capture, and the block's SDC
+       places its pulse there.
+     - Not built yet, Order 7.
+   * - E3
+     - A delay chain is slower for one D direction, so t_a exceeds t_edge without mismatch
+       and a cross-check one step outside t_edge fails on a correct cell.
+     - medium
+     - t_a and t_edge are taken for each D direction and the wider of each printed.
+     - Not built yet, Order 8.
+   * - E4
+     - abc maps static glue such as (a|b|c|d)&e onto gw_dor4_1 with a data net on CLK, and
+       neither LVS nor a gate-level run with the same model notices.
+     - high
+     - Every library cell is kept out of synthesis, and a test counts the library's
+       instances in the synthesised netlist.
+     - Not built yet, Order 7.
+   * - gw_dor4_1 against or4_1
+     - benches/dor4_vs_or4.sp set gw_dor4_1's extracted netlist beside or4_1's plain kit
+       netlist, which has no junction areas and no wiring. That netlist is 22% faster at
+       tt_025C_1v80 than or4_1's own layout, so the 8-site cell's ratio read 2.30 where the
+       fair one was 1.81, and each resizing was judged against the wrong figure.
+     - medium
+     - The bench extracts or4_1 from the kit's layout with ``signoff extract`` and sets it
+       beside gw_dor4_1 and the plain netlist in one deck, and the extracted ratio is the
+       figure. gw_dor4_1 is redrawn in 9 sites with 0.58 um inputs, a 0.68 um foot, a
+       0.30 um long MKP and MPO in two fingers of 0.96 um.
+     - benches/dor4_vs_or4.sp in ``make extracted benches`` at d3680cd: CLK to X rise
+       1.26 times or4_1's extracted A to X rise at tt_025C_1v80 and 1.32 times at
+       ss_100C_1v60, with A's load 0.73 times or4_1's. tests/test_dor4_vs_or4.py holds
+       both ratios to the 1.4 target and A's load to or4_1's in ``make test``, and holds
+       the bench's extracted or4_1 figures to a second deck, tests/cases/or4_rise_check.sp.
    * - second review, case 1
      - A RESET pulse in CLK high clears a fresh error in gw_ditd_1 before gw_dor4_1
        captures it, because RESET wins over a write.
@@ -237,8 +283,8 @@ run is wrong or void, and low for budgets and housekeeping.
      - The cell keeps MKN, an nfet_01v8 from DYN to the foot node F gated by X, which holds
        DYN low while X is high. It meets VGND only through the foot, so it does not fight
        the precharge.
-     - ``ngspice -b benches/dor4_keeper_low.sp`` at 7e9d213: with MKN, DYN stays in its
-       band for 10000 us from both starts at both corners. Study row dor4_hold not built
+     - benches/dor4_keeper_low.sp in ``make extracted benches`` at d3680cd: with MKN, DYN
+       stays in its band for 10000 us from both starts at both corners. Study row dor4_hold not built
        yet, Order 10.
    * - second review, case 4
      - The ditd_margin bench measures only the write of 1, so a cell whose write of 0

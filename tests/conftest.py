@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import tempfile
 
@@ -52,3 +53,21 @@ def built():
     if not folder.is_dir():
         pytest.fail("build/gds is missing: run `make` first")
     return folder
+
+
+def finish(process):
+    """Wait for an ngspice run started with Popen; its exit status and output."""
+    try:
+        output, _ = process.communicate(timeout=600)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        pytest.fail("ngspice ran past 600 s")
+    return subprocess.CompletedProcess(process.args, process.returncode, output, "")
+
+
+def figures(done):
+    """{name: value} of a deck's `name = value` lines, from a run that exited 0."""
+    if done.returncode != 0:
+        raise AssertionError(f"ngspice exited with {done.returncode}: {done.stdout[-2000:]}")
+    found = re.findall(r"^([a-z][a-z0-9_]*) = (\S+)$", done.stdout, flags=re.M)
+    return {name: float(value) for name, value in found}

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, kit_root
+from conftest import ROOT, figures, finish, kit_root
 
 BENCH = ROOT / "benches" / "dor4_vs_or4.sp"
 CHECK = ROOT / "tests" / "cases" / "or4_rise_check.sp"
@@ -35,21 +35,6 @@ def start(folder, deck, or4):
         (folder / "build" / "extracted" / OR4).write_text(or4)
     return subprocess.Popen(["ngspice", "-b", f"benches/{deck.name}"], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
-
-
-def finish(process):
-    try:
-        output, _ = process.communicate(timeout=600)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        pytest.fail("ngspice ran past 600 s")
-    return subprocess.CompletedProcess(process.args, process.returncode, output, "")
-
-
-def figures(done):
-    if done.returncode != 0:
-        raise AssertionError(f"ngspice exited with {done.returncode}: {done.stdout[-2000:]}")
-    return {name: float(value) for name, value in re.findall(r"^([a-z][a-z0-9_]*) = (\S+)$", done.stdout, flags=re.M)}
 
 
 def garbled(change):

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, figures, finish
 
 BENCH = ROOT / "benches" / "tdtb_phases.sp"
 CHECK = ROOT / "tests" / "cases" / "tdtb_phases_check.sp"
@@ -31,24 +31,6 @@ def start(folder, deck, netlist):
         (extracted / "gw_tdtb_1.spice").write_text(netlist)
     return subprocess.Popen(["ngspice", "-b", f"benches/{deck.name}"], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
-
-
-def finish(process):
-    """Wait for a run started by start; its exit status and output."""
-    try:
-        output, _ = process.communicate(timeout=600)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        pytest.fail("ngspice ran past 600 s")
-    return subprocess.CompletedProcess(process.args, process.returncode, output, "")
-
-
-def figures(done):
-    """{name: value} of the deck's `name = value` lines, from a run that exited 0."""
-    if done.returncode != 0:
-        raise AssertionError(f"ngspice exited with {done.returncode}: {done.stdout[-2000:]}")
-    found = re.findall(r"^([a-z][a-z0-9_]*) = (\S+)$", done.stdout, flags=re.M)
-    return {name: float(value) for name, value in found}
 
 
 @pytest.fixture(scope="module")

@@ -10,18 +10,27 @@ sky130_fd_pr devices made by magic::gencell. No kit layout is copied.
 | cell | function | sites | area | state |
 |---|---|---|---|---|
 | gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
-| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high; dynamic node DYN | 8 | 10.01 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
-| gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge; dynamic node K, pulse P | 41 | 51.30 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
+| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high, with dynamic node DYN | 9 | 11.26 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
+| gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge, with dynamic node K and pulse P | 41 | 51.30 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 | gw_ditd_1 | the second detector | | | not built (signoff/pending) |
 
-Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2). No hd
-cell has gw_tdp5_1's function, and sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2).
-gw_tdtb_1 holds 52 devices in 3.4 times the area of sky130_fd_sc_hd__dlxtp_1 (12 sites,
-15.01 um2, 18 devices), whose function is that of gw_tdtb_1's latch Q alone. The areas of
-gw_tdp5_1 and gw_dor4_1 are signoff's CELL.area_um2 from `signoff run
-signoff/guard_window.toml` at 7e9d213, that of gw_tdtb_1 from the same run at aced09e, and the
-sites the LEF's SIZE. gw_tdp5_1 and gw_dor4_1 were 24 and 12 sites before neighbouring devices
-shared their diffusion.
+Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2), so
+gw_dor4_1 takes 1.5 times its area. No hd cell has gw_tdp5_1's function, and
+sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2). gw_tdtb_1 holds 52 devices in 3.4 times
+the area of sky130_fd_sc_hd__dlxtp_1 (12 sites, 15.01 um2, 18 devices), whose function is that
+of gw_tdtb_1's latch Q alone. The areas are signoff's CELL.area_um2 from `signoff run
+signoff/guard_window.toml`, at 7e9d213 for gw_tdp5_1, at aced09e for gw_tdtb_1 and at d3680cd
+for gw_dor4_1, and the sites are the LEF's SIZE. gw_tdp5_1 and gw_dor4_1 were 24 and 12 sites
+before neighbouring devices shared their diffusion, and gw_dor4_1 was 8 sites before its foot
+and output pfet were widened.
+
+gw_dor4_1 is drawn as one n strip of seven gates, the four inputs, the keeper nfet MKN, the foot
+and the output nfet, with DYN and the foot node F shared between neighbours. The pfets stand
+over the last four columns: the keeper pfet MKP, whose 0.30 um gate sits left of MKN's column,
+the precharge pfet over the foot, and the output pfet in two fingers of 0.96 um, the second in
+a column of its own. The input columns carry no pfet. DYN runs on li1 above the n strip and F
+on met1 over it. The foot is 0.68 um against the inputs' 0.58 um, so the strip steps on both
+sides of it.
 
 gw_tdtb_1 is drawn as five sections side by side: the pulse generator (D inverter, three
 long-channel inverters and the XOR that makes P), the Q latch, the clock inverters, the ERROR
@@ -38,16 +47,20 @@ and yield/check.tcl proves every built cell against it (doc/yield.rst).
 ## Bench figures
 
 `make benches` runs the decks of benches/ on the netlists that `signoff extract` writes, at
-tt_025C_1v80 and ss_100C_1v60. The figures of gw_dor4_1 and gw_tdp5_1 are from that run at
-7e9d213, and `make benches` at 7242bef gave the same. Those of gw_tdtb_1 are from
-`ngspice -b benches/tdtb_phases.sp` on gw_tdtb_1 extracted at aced09e.
+tt_025C_1v80 and ss_100C_1v60. benches/dor4_vs_or4.sp sets gw_dor4_1 beside or4_1 extracted
+from the kit's layout in the same way, and beside or4_1's plain netlist from the kit's SPICE
+library, which has no junction areas and no wiring. The figures are from `make extracted
+benches` in a clean clone at d3680cd, where those of gw_tdp5_1 and gw_tdtb_1 equal the earlier
+runs at 7e9d213 and aced09e.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| gw_dor4_1 CLK to X rise, 3.4 fF, 0.0531 ns input slew | 202 ps | 336 ps |
-| sky130_fd_sc_hd__or4_1 A to X rise in the same deck | 87.6 ps | 127.7 ps |
-| gw_dor4_1 A capacitance over or4_1's, charge over swing | 0.979 | 0.996 |
-| gw_dor4_1 input level on all four inputs that lifts X past VDD/2 | 0.98 V | 0.95 V |
+| gw_dor4_1 CLK to X rise, 3.4 fF, 0.0531 ns input slew | 141 ps | 224 ps |
+| sky130_fd_sc_hd__or4_1 A to X rise in the same deck, extracted and plain | 112, 87.6 ps | 169, 127.7 ps |
+| gw_dor4_1 rise over or4_1's, extracted and plain (target 1.4, extracted) | 1.26, 1.61 | 1.32, 1.75 |
+| gw_dor4_1 CLK to X fall | 322 ps | 534 ps |
+| A capacitance, charge over swing, gw_dor4_1 and or4_1 extracted | 1.19, 1.63 fF | 1.15, 1.58 fF |
+| gw_dor4_1 input level on all four inputs that lifts X past VDD/2 | 0.85 V | 0.81 V |
 | gw_dor4_1 hold with the clock stopped, lesser of the two starts, capped at 10 ms | 10000 us | 10000 us |
 | gw_tdp5_1 pulse after a rising and a falling A, 5 fF on Y | 558, 451 ps | 882, 710 ps |
 | gw_tdp5_1 pulse peak after a falling A | 1.761 V | 1.580 V |
@@ -57,7 +70,8 @@ tt_025C_1v80 and ss_100C_1v60. The figures of gw_dor4_1 and gw_tdp5_1 are from t
 | gw_tdtb_1 lowest K over the CLK low with the D change (charge sharing) | 1.781 V | 1.585 V |
 | gw_tdtb_1 P pulse after a rising and a falling D, 5 fF on ERROR and Q | 320, 326 ps | 593, 578 ps |
 
-gw_dor4_1's rise misses its target of 1.4 times or4_1's, and signoff/pending gives the reason.
+tests/test_dor4_vs_or4.py runs benches/dor4_vs_or4.sp on the built cells in `make test` and
+holds gw_dor4_1's rise to 1.4 times or4_1's and A's load to or4_1's, both extracted.
 gw_tdtb_1's P pulses are wider than on its schematic, where the same deck gives 227 and 205 ps
 at tt_025C_1v80 (tests/test_tdtb_phases.py runs it there), because the wiring of the
 long-channel chain slows it. The window study sizes the chain.
@@ -66,33 +80,33 @@ long-channel chain slows it. The window study sizes the chain.
 
 `make yield` runs yield/check.tcl on every built cell and prints one report a cell, and
 `make test` runs it beside signoff. A landing is doubled when it holds two or more cuts, and
-single when a second cut does not fit (doc/yield.rst). With `make yield` at aced09e every cell
+single when a second cut does not fit (doc/yield.rst). With `make yield` at d3680cd every cell
 passes, and `/usr/bin/time magic -dnull -noconsole -norcfile yield/check.tcl CELL` gives the
-time, the median of three runs, of which Magic's start takes 0.13 s.
+time, the median of three runs, of which Magic's start takes 0.08 s.
 
 | cell | doubled landings | single landings | checker time |
 |---|---|---|---|
-| gw_tdp5_1 | 22 | 38 | 0.2 s |
-| gw_dor4_1 | 4 | 24 | 0.4 s |
-| gw_tdtb_1 | 23 | 95 | 1.1 s |
+| gw_tdp5_1 | 22 | 38 | 0.35 s |
+| gw_dor4_1 | 5 | 24 | 0.79 s |
+| gw_tdtb_1 | 23 | 95 | 2.11 s |
 
 ## Set-up
 
 Two commands, from the project's root:
 
     make          # builds every view of every cell under build/ (GDS, .mag, LEF)
-    make test     # builds, signs off with signoff, runs the yield checker and pytest, prints signoff/pending
+    make test     # builds, extracts, signs off with signoff, runs the yield checker and pytest, prints signoff/pending
 
 `make test` makes a virtual environment, build/venv, with the packages of
 tests/requirements.txt on its first run, and runs pytest with it. No system Python changes.
 
-CI runs none of the other targets:
+The other targets are below. CI runs `make extracted`, through `make test`, and none of the others.
 
 | target | does |
 |---|---|
 | `make views` | copies the built LEF to cells/CELL/CELL.lef, the copy that signoff's [[rebuilt]] holds to a fresh build |
 | `make lock` | copies the locked specification into signoff/guard_window.limits.toml |
-| `make extracted` | writes each cell's netlist, extracted from its built GDS by `signoff extract`, to build/extracted/CELL.spice |
+| `make extracted` | writes each cell's netlist, extracted from its built GDS by `signoff extract`, to build/extracted/CELL.spice, and or4_1's from the kit's layout |
 | `make benches` | after `make extracted`, runs the decks named in the Makefile's BENCHES with ngspice, one after another, each printing to build/benches/NAME.txt |
 
 ## Tools the project needs
@@ -101,9 +115,9 @@ CI runs none of the other targets:
   Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
   that every failing item stands in signoff/pending. The exit status is 0 for PASS, OPEN and
   PARTIAL, 1 for FAIL and 2 for ERROR, so `make test` fails on FAIL and ERROR.
-- Magic 8.3 with sky130A under $PDK_ROOT, Netgen, ngspice 45, Icarus Verilog. The Makefile and
-  benches/tdtb_phases.sp take the kit's root from the environment variable PDK_ROOT and stop
-  without it. The other decks of benches/ still name the kit's folder.
+- Magic 8.3 with sky130A under $PDK_ROOT, Netgen, ngspice 45, Icarus Verilog. The Makefile, the
+  decks of benches/ and the tests take the kit's root from the environment variable PDK_ROOT
+  and stop without it.
 - Tcl 8.6 (tclsh), GNU make, Python 3.11 with its venv module. pytest and klayout come into
   build/venv from tests/requirements.txt.
 
@@ -112,20 +126,21 @@ on PATH, and runs `make test`.
 
 ## CI time
 
-Measured on 2026-12-20 at a60a22f in clean clones (`git clone . /tmp/x`), each step timed alone
-with /usr/bin/time and an empty HOME. The 2-core column ran under `taskset -c 0,1`. Times of
-the same step vary by up to a half from run to run on this machine: the same CI run at c31603a,
-with the same tests, took 65 s on 8 cores.
+Measured on 2026-12-20 at d3680cd in clean clones (`git clone . /tmp/x`), each step timed alone
+with an empty HOME. The 2-core column ran under `taskset -c 0,1`. Times of the same step vary by
+up to a half from run to run on this machine. pytest runs its two long ngspice fixtures, the
+gw_tdtb_1 and gw_dor4_1 benches, one after the other, so it takes as long on 8 cores as on 2.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| cells (three Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.0 s | 2.5 s |
-| test environment, first run only | `make build/venv/requirements.txt` | 5.0 s | 5.8 s |
-| signoff, whole run | `signoff run signoff/guard_window.toml` | 8.7 s | 15.5 s |
-| yield checker, three cells | `make -j8 yield` / `make -j2 yield` | 1.1 s | 1.3 s |
-| pytest (69 tests, three ngspice runs side by side among them) | `build/venv/bin/python -m pytest -q tests` | 32.8 s | 33.4 s |
-| CI, whole, with apt-get and the test environment | `bash .ci/run` | 57 s | 58 s |
-| benches, not in CI, in the working checkout at a60a22f | `make benches` | 83 s | not run |
+| cells (three Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.4 s | 2.5 s |
+| test environment, first run only | `make build/venv/requirements.txt` | 7.5 s | 8.4 s |
+| extracted netlists, three cells and or4_1 | `make -j8 extracted` / `make -j2 extracted` | 1.8 s | 3.3 s |
+| signoff, whole run | `signoff run signoff/guard_window.toml` | 15.9 s | 29.2 s |
+| yield checker, three cells | `make -j8 yield` / `make -j2 yield` | 2.4 s | 2.7 s |
+| pytest (76 tests, with nine ngspice runs in two groups) | `build/venv/bin/python -m pytest -q tests` | 89 s | 85 s |
+| CI, whole, with apt-get and the test environment | `bash .ci/run` | 124 s | 117 s |
+| benches, not in CI, in a clean clone | `make benches` | 150 s | not run |
 
 Characterisation, routing and the study are not built yet. Each item that adds one renews this
 table.
