@@ -222,27 +222,27 @@ run is wrong or void, and low for budgets and housekeeping.
        its Verilog model. The Liberty function holds for inputs that only rise.
      - cells/gw_dor4_1/gw_dor4_1.v holds X until CLK falls. benches/dor4_keeper_low.sp
        holds DYN low after the only high input has fallen (row D3). The block's gate-level
-       test not built yet, Order 7.
+       test not built yet, Order 7, row plan:review3:captured_error_held in signoff/pending.
    * - E2
      - A DITD error on a bit that keeps its value is captured again in every cycle until
        acknowledged, so one late arrival counts more than once on bits 4 to 7.
      - high
      - gw_tdp5_1 clears the DITDs in every CLK low after the capture, and the block's SDC
        places its pulse there.
-     - Not built yet, Order 7.
+     - Not built yet, Order 7. Row plan:review3:ditd_cleared_each_cycle in signoff/pending.
    * - E3
      - A delay chain is slower for one D direction, so t_a exceeds t_edge without mismatch
        and a cross-check one step outside t_edge fails on a correct cell.
      - medium
      - t_a and t_edge are taken for each D direction and the wider of each printed.
-     - Not built yet, Order 8.
+     - Not built yet, Order 8. Row plan:review3:window_per_direction in signoff/pending.
    * - E4
      - abc maps static glue such as (a|b|c|d)&e onto gw_dor4_1 with a data net on CLK, and
        neither LVS nor a gate-level run with the same model notices.
      - high
      - Every library cell is kept out of synthesis, and a test counts the library's
        instances in the synthesised netlist.
-     - Not built yet, Order 7.
+     - Not built yet, Order 7. Row plan:review3:synthesis_dont_use in signoff/pending.
    * - gw_dor4_1 against or4_1
      - benches/dor4_vs_or4.sp set gw_dor4_1's extracted netlist beside or4_1's plain kit
        netlist, which has no junction areas and no wiring. That netlist is 22% faster at
@@ -257,7 +257,8 @@ run is wrong or void, and low for budgets and housekeeping.
        1.26 times or4_1's extracted A to X rise at tt_025C_1v80 and 1.32 times at
        ss_100C_1v60, with A's load 0.73 times or4_1's. tests/test_dor4_vs_or4.py holds
        both ratios to the 1.4 target and A's load to or4_1's in ``make test``, and holds
-       the bench's extracted or4_1 figures to a second deck, tests/cases/or4_rise_check.sp.
+       the bench's rises of both cells and or4_1's load to a second deck,
+       tests/cases/or4_rise_check.sp.
    * - second review, case 1
      - A RESET pulse in CLK high clears a fresh error in gw_ditd_1 before gw_dor4_1
        captures it, because RESET wins over a write.

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import tempfile
 
@@ -53,6 +54,22 @@ def built():
     if not folder.is_dir():
         pytest.fail("build/gds is missing: run `make` first")
     return folder
+
+
+def start(folder, deck, netlists, environment=None):
+    """Start ngspice on deck in folder, a copy of the project's layout whose build/extracted
+    holds netlists ({file name: text}); finish collects it."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    kit_root()
+    (folder / "benches").mkdir(exist_ok=True)
+    shutil.copy(deck, folder / "benches" / deck.name)
+    extracted = folder / "build" / "extracted"
+    extracted.mkdir(parents=True, exist_ok=True)
+    for name, text in netlists.items():
+        (extracted / name).write_text(text)
+    return subprocess.Popen(["ngspice", "-b", f"benches/{deck.name}"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL, env=environment)
 
 
 def finish(process):

@@ -1,12 +1,12 @@
-"""The keeper bench's filter, which deletes gw_dor4_1's keeper nfet, on hand-written netlists."""
+"""The keeper bench's filter, which deletes gw_dor4_1's keeper nfet, on hand-written netlists, and
+the decks of benches/ without the kit's root."""
 
+import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, finish, start
 
 NETLIST = ROOT / "tests" / "cases" / "gw_dor4_1_schematic.spice"
 KEEPER = "X7 dyn X f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15\n"
@@ -14,14 +14,18 @@ KEEPER = "X7 dyn X f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15\n"
 
 def keeper_bench(tmp_path, netlist):
     """Run benches/dor4_keeper_low.sp in a copy of the project's layout with the netlist given."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    (tmp_path / "benches").mkdir()
-    shutil.copy(ROOT / "benches" / "dor4_keeper_low.sp", tmp_path / "benches")
-    (tmp_path / "build" / "extracted").mkdir(parents=True)
-    (tmp_path / "build" / "extracted" / "gw_dor4_1.spice").write_text(netlist)
-    return subprocess.run(["ngspice", "-b", "benches/dor4_keeper_low.sp"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    return finish(start(tmp_path, ROOT / "benches" / "dor4_keeper_low.sp", {"gw_dor4_1.spice": netlist}))
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")))
+def test_a_deck_without_pdk_root_fails(tmp_path, deck):
+    netlists = {path.name: path.read_text() for path in (ROOT / "build" / "extracted").glob("*.spice")}
+    if not netlists:
+        pytest.fail("build/extracted holds no netlist: run `make extracted` first")
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    done = finish(start(tmp_path, ROOT / "benches" / deck, netlists, environment))
+    assert done.returncode != 0
+    assert re.search(r"could not find (library|include) file /sky130A/", done.stdout, flags=re.I)
 
 
 @pytest.mark.parametrize("change", ["missing", "doubled"])

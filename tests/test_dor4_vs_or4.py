@@ -1,18 +1,17 @@
-"""benches/dor4_vs_or4.sp on the built gw_dor4_1 and the extracted or4_1: the rise target, or4_1's
-figures against a second deck, and the netlists it must refuse."""
+"""benches/dor4_vs_or4.sp on the built gw_dor4_1 and the extracted or4_1: the rise target, the
+rises and or4_1's load against a second deck, and the netlists it must refuse."""
 
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, figures, finish, kit_root
+from conftest import ROOT, figures, finish, start
 
 BENCH = ROOT / "benches" / "dor4_vs_or4.sp"
 CHECK = ROOT / "tests" / "cases" / "or4_rise_check.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 OR4 = "sky130_fd_sc_hd__or4_1.spice"
+DOR4 = "gw_dor4_1.spice"
 
 
 def netlist(name):
@@ -22,19 +21,12 @@ def netlist(name):
     return path.read_text()
 
 
-def start(folder, deck, or4):
-    """Start deck in folder, a copy of the project's layout with or4 as the extracted or4_1 (None: no file)."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    kit_root()  # fails without PDK_ROOT
-    (folder / "benches").mkdir()
-    shutil.copy(deck, folder / "benches" / deck.name)
-    (folder / "build" / "extracted").mkdir(parents=True)
-    (folder / "build" / "extracted" / "gw_dor4_1.spice").write_text(netlist("gw_dor4_1.spice"))
+def netlists(or4):
+    """The built gw_dor4_1 with or4 as the extracted or4_1, or with no or4_1 where or4 is None."""
+    files = {DOR4: netlist(DOR4)}
     if or4 is not None:
-        (folder / "build" / "extracted" / OR4).write_text(or4)
-    return subprocess.Popen(["ngspice", "-b", f"benches/{deck.name}"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+        files[OR4] = or4
+    return files
 
 
 def garbled(change):
@@ -56,15 +48,17 @@ RISE_TARGET = 1.4
 def runs(tmp_path_factory):
     """The bench and the second deck on the extracted netlists, and the bench on each refused or4_1,
     run side by side, one thread each."""
-    started = {"bench": start(tmp_path_factory.mktemp("bench"), BENCH, netlist(OR4)),
-               "check": start(tmp_path_factory.mktemp("check"), CHECK, netlist(OR4))}
-    started.update({change: start(tmp_path_factory.mktemp(change), BENCH, garbled(change)) for change in REFUSED})
+    started = {"bench": start(tmp_path_factory.mktemp("bench"), BENCH, netlists(netlist(OR4))),
+               "check": start(tmp_path_factory.mktemp("check"), CHECK, netlists(netlist(OR4)))}
+    started.update({change: start(tmp_path_factory.mktemp(change), BENCH, netlists(garbled(change)))
+                    for change in REFUSED})
     return {name: finish(process) for name, process in started.items()}
 
 
-def test_extracted_or4_matches_a_second_deck(runs):
+def test_extracted_cells_match_a_second_deck(runs):
     bench, check = figures(runs["bench"]), figures(runs["check"])
     assert bench["or4_a_x_rise_ps_tt"] == pytest.approx(check["or4_a_x_rise_ps_tt"], rel=0.02)
+    assert bench["dor4_clk_x_rise_ps_tt"] == pytest.approx(check["dor4_clk_x_rise_ps_tt"], rel=0.02)
     # The ac sum and the charge integral are both the charge between settled states, so 2% is
     # well under A's largest coupling alone (0.16 fF to the NOR node, 10%).
     assert bench["or4_a_cap_ff_tt"] == pytest.approx(check["or4_a_cap_ff_tt"], rel=0.02)

@@ -2,15 +2,14 @@
 runs it must refuse."""
 
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, figures, finish
+from conftest import ROOT, figures, finish, start
 
 BENCH = ROOT / "benches" / "tdtb_phases.sp"
 CHECK = ROOT / "tests" / "cases" / "tdtb_phases_check.sp"
+NETLIST = "gw_tdtb_1.spice"
 
 
 def schematic():
@@ -19,28 +18,14 @@ def schematic():
     return re.sub(r"^M", "XM", text, flags=re.M)
 
 
-def start(folder, deck, netlist):
-    """Start deck in folder, a copy of the project's layout with netlist as the extracted cell."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    (folder / "benches").mkdir(exist_ok=True)
-    shutil.copy(deck, folder / "benches" / deck.name)
-    extracted = folder / "build" / "extracted"
-    extracted.mkdir(parents=True, exist_ok=True)
-    if netlist is not None:
-        (extracted / "gw_tdtb_1.spice").write_text(netlist)
-    return subprocess.Popen(["ngspice", "-b", f"benches/{deck.name}"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """The bench and the second deck on the schematic, and the bench on a netlist without K,
     run side by side, one thread each."""
     started = {
-        "bench": start(tmp_path_factory.mktemp("bench"), BENCH, schematic()),
-        "check": start(tmp_path_factory.mktemp("check"), CHECK, schematic()),
-        "no_k": start(tmp_path_factory.mktemp("no_k"), BENCH, re.sub(r"\bK\b", "K2", schematic())),
+        "bench": start(tmp_path_factory.mktemp("bench"), BENCH, {NETLIST: schematic()}),
+        "check": start(tmp_path_factory.mktemp("check"), CHECK, {NETLIST: schematic()}),
+        "no_k": start(tmp_path_factory.mktemp("no_k"), BENCH, {NETLIST: re.sub(r"\bK\b", "K2", schematic())}),
     }
     return {name: finish(process) for name, process in started.items()}
 
@@ -68,7 +53,7 @@ def test_pulse_width_and_k_match_a_second_deck(bench, runs):
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    done = finish(start(tmp_path, BENCH, None))
+    done = finish(start(tmp_path, BENCH, {}))
     assert done.returncode != 0
     assert "could not find include file" in done.stdout.lower()
 
