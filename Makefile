@@ -1,5 +1,5 @@
-CELLS    := gw_tdp5_1 gw_dor4_1 gw_tdtb_1
-BENCHES  := dor4_vs_or4 dor4_eval dor4_keeper_low tdp5_pulse tdtb_phases
+CELLS    := gw_tdp5_1 gw_dor4_1 gw_tdtb_1 gw_ditd_1
+BENCHES  := dor4_vs_or4 dor4_eval dor4_keeper_low tdp5_pulse tdtb_phases ditd_phases
 MAGICRC   = $(kit)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 YIELD    := magic -dnull -noconsole -norcfile yield/check.tcl
@@ -19,7 +19,7 @@ kit = $(if $(PDK_ROOT),$(PDK_ROOT),$(error PDK_ROOT is not set: the kit's root m
 cells: $(GDS)
 
 .SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl layout/gw_layout.tcl layout/build.tcl
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl layout/gw_layout.tcl layout/latch.tcl layout/pulse.tcl layout/build.tcl
 	@mkdir -p build/log
 	$(MAGIC) layout/build.tcl $* </dev/null >build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; exit 1; }
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef

@@ -46,12 +46,14 @@ run is wrong or void, and low for budgets and housekeeping.
        cannot probe them under a layout fault and the run is void.
      - medium
      - The probed inner nets (K, P, X, S and DYN) have the same names in CDL and layout
-       and are labelled on li1 in the top cell. gw_dor4_1's DYN and gw_tdtb_1's K and P
-       are labelled now.
+       and are labelled on li1 in the top cell. gw_dor4_1's DYN, gw_tdtb_1's K and P and
+       gw_ditd_1's X and S are labelled.
      - tests/test_probe_labels.py, test_probed_nets_are_labelled and
        test_a_copy_without_the_dyn_label_is_caught, over tests/cases/probed_nets.tsv,
-       which lists DYN, K and P. benches/tdtb_phases.sp probes K and P on the extracted
-       gw_tdtb_1. X and S not built yet, Order 3. The study deck's probe list, Order 8.
+       which lists DYN, K, P, X and S. benches/tdtb_phases.sp probes K and P on the
+       extracted gw_tdtb_1, and benches/ditd_phases.sp probes X and S on the extracted
+       gw_ditd_1. tests/test_ditd_phases.py fails the deck on a netlist without X. The
+       study deck's probe list, Order 8.
    * - O4
      - magic::gencell draws nfet, pfet and pfethvt, from which Magic writes no
        areaid.sc (81/4), and no signoff check looks for the marker.
@@ -99,8 +101,13 @@ run is wrong or void, and low for budgets and housekeeping.
        (gw_tdtb_1) and needs ERROR below 10% of VDD before the D change, or the step is a
        failed measure. Both TED cells give signoff ``start`` on their storage nets and
        ``vectors`` that do not move D and CLK together.
-     - Start states not built yet, Order 8, 9 and 11. signoff's ``start`` and
-       ``vectors`` not built yet, Order 5 and 6.
+     - benches/ditd_phases.sp starts gw_ditd_1's hold cell set (S at VDD), and
+       tests/test_ditd_phases.py requires ERROR above 90% of VDD before the first RESET,
+       below 10% after it and before the D change in CLK high, and above 90% after that
+       change, a write from 0 to 1. It runs on the schematic in ``make test`` and on the
+       extracted cell in ``make benches``. The study's start states not built yet,
+       Order 8, 9 and 11. signoff's ``start`` and ``vectors`` not built yet, Order 5
+       and 6.
    * - L5
      - An on-time D change soon after the falling CLK edge clears gw_ditd_1's ERROR
        before gw_dor4_1 captures it, and the block loses the error.

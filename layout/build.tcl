@@ -6,6 +6,8 @@ set cell [lindex $argv end]
 set root [pwd]
 if {[catch {
     source [file join $root layout gw_layout.tcl]
+    source [file join $root layout latch.tcl]
+    source [file join $root layout pulse.tcl]
     source [file join $root cells $cell $cell.tcl]
     gw::cell_end $cell $root
 } err]} {

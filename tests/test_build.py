@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT, magicrc
 
-CELLS = ["gw_tdp5_1", "gw_dor4_1"]
+CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.lef"))
 
 
 def test_unknown_cell_fails_and_names_it(tmp_path):

@@ -12,15 +12,16 @@ sky130_fd_pr devices made by magic::gencell. No kit layout is copied.
 | gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
 | gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high, with dynamic node DYN | 9 | 11.26 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 | gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge, with dynamic node K and pulse P | 41 | 51.30 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
-| gw_ditd_1 | the second detector | | | not built (signoff/pending) |
+| gw_ditd_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, cleared while RESET is high and by a D change while CLK is low, held in a static cell S written by the pulse X | 40 | 50.05 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 
 Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2), so
 gw_dor4_1 takes 1.5 times its area. No hd cell has gw_tdp5_1's function, and
 sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2). gw_tdtb_1 holds 52 devices in 3.4 times
 the area of sky130_fd_sc_hd__dlxtp_1 (12 sites, 15.01 um2, 18 devices), whose function is that
-of gw_tdtb_1's latch Q alone. The areas are signoff's CELL.area_um2 from `signoff run
-signoff/guard_window.toml`, at 7e9d213 for gw_tdp5_1, at aced09e for gw_tdtb_1 and at d3680cd
-for gw_dor4_1, and the sites are the LEF's SIZE. gw_tdp5_1 and gw_dor4_1 were 24 and 12 sites
+of gw_tdtb_1's latch Q alone. gw_ditd_1 holds 51 devices in 3.3 times dlxtp_1's area, one site
+less than gw_tdtb_1. The areas are signoff's CELL.area_um2 from `signoff run
+signoff/guard_window.toml`, at 7e9d213 for gw_tdp5_1, at aced09e for gw_tdtb_1, at d3680cd
+for gw_dor4_1 and at COMMIT_A for gw_ditd_1, and the sites are the LEF's SIZE. gw_tdp5_1 and gw_dor4_1 were 24 and 12 sites
 before neighbouring devices shared their diffusion, and gw_dor4_1 was 8 sites before its foot
 and output pfet were widened.
 
@@ -39,9 +40,21 @@ mirrored, so that each takes its data from its outer side and its clocks from th
 inverters between them. P runs on met1 over the n diffusion from the pulse generator to the
 dynamic node, and CLKP on met1 over the p diffusion of the ERROR latch.
 
+gw_ditd_1 is drawn as four sections: the pulse generator (D inverter, five long-channel
+inverters from D and the AOI22 whose output XN pulses low on each D edge), the Q latch, the
+clock inverters, and the hold cell. Its pulse generator, Q latch and clock inverters are the
+drawings of gw_tdtb_1, with two more chain stages, 0.59 um chain pfets and the chain taken
+from D. The hold cell is one n strip of ten gates, the ERROR inverter's nfet, both write
+stacks, the inverter pair S and SB, the NOR that makes X = NOR(XN, RESET), and the reset nfet.
+Its five pfets stand in three islands over the ERROR inverter, the inverter pair and the NOR,
+and the other five columns carry no pfet. XN runs on met1 over the n diffusion from the pulse
+generator to the NOR. The chain's islands end 0.04 um past their cuts, 0.02 um short of the
+frame's break pitch, which brings the cell from 41 sites to 40.
+
 Each cell has its folder cells/CELL/: CELL.tcl (layout source), CELL.cdl (hand-written
 schematic, hd port order), CELL.v (Verilog model), CELL.lef (generated, committed copy).
-layout/gw_layout.tcl holds the frame and drawing procs. yield/rules.tsv is the yield-rule table,
+layout/gw_layout.tcl holds the frame and drawing procs, layout/pulse.tcl the pulse generator
+and layout/latch.tcl the latch and the clock inverters, which gw_tdtb_1 and gw_ditd_1 share. yield/rules.tsv is the yield-rule table,
 and yield/check.tcl proves every built cell against it (doc/yield.rst).
 
 ## Bench figures
