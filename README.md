@@ -20,10 +20,10 @@ sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2). gw_tdtb_1 holds 52 devices
 the area of sky130_fd_sc_hd__dlxtp_1 (12 sites, 15.01 um2, 18 devices), whose function is that
 of gw_tdtb_1's latch Q alone. gw_ditd_1 holds 51 devices in 3.3 times dlxtp_1's area, one site
 less than gw_tdtb_1. The areas are signoff's CELL.area_um2 from `signoff run
-signoff/guard_window.toml`, at 7e9d213 for gw_tdp5_1, at aced09e for gw_tdtb_1, at d3680cd
-for gw_dor4_1 and at COMMIT_A for gw_ditd_1, and the sites are the LEF's SIZE. gw_tdp5_1 and gw_dor4_1 were 24 and 12 sites
-before neighbouring devices shared their diffusion, and gw_dor4_1 was 8 sites before its foot
-and output pfet were widened.
+signoff/guard_window.toml`, at 7e9d213 for gw_tdp5_1, at aced09e for gw_tdtb_1, at d3680cd for
+gw_dor4_1 and at a597b35 for gw_ditd_1, and the sites are the LEF's SIZE. gw_tdp5_1 and
+gw_dor4_1 were 24 and 12 sites before neighbouring devices shared their diffusion, and
+gw_dor4_1 was 8 sites before its foot and output pfet were widened.
 
 gw_dor4_1 is drawn as one n strip of seven gates, the four inputs, the keeper nfet MKN, the foot
 and the output nfet, with DYN and the foot node F shared between neighbours. The pfets stand
@@ -64,7 +64,8 @@ tt_025C_1v80 and ss_100C_1v60. benches/dor4_vs_or4.sp sets gw_dor4_1 beside or4_
 from the kit's layout in the same way, and beside or4_1's plain netlist from the kit's SPICE
 library, which has no junction areas and no wiring. The figures are from `make extracted
 benches` in a clean clone at d3680cd, where those of gw_tdp5_1 and gw_tdtb_1 equal the earlier
-runs at 7e9d213 and aced09e.
+runs at 7e9d213 and aced09e. gw_ditd_1's are from a clean clone at a597b35, where the other
+cells' figures equal those at d3680cd.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -82,26 +83,34 @@ runs at 7e9d213 and aced09e.
 | gw_tdtb_1 ERROR after the next rising CLK edge with no D change | 0.0 V | 0.0 V |
 | gw_tdtb_1 lowest K over the CLK low with the D change (charge sharing) | 1.781 V | 1.585 V |
 | gw_tdtb_1 P pulse after a rising and a falling D, 5 fF on ERROR and Q | 320, 326 ps | 593, 578 ps |
+| gw_ditd_1 ERROR with the hold cell started set, after a RESET in CLK low, and before a D change 2 ns into CLK high | 1.80, 0.0, 0.0 V | not run |
+| gw_ditd_1 ERROR after that change, after a D change 2 ns into the following CLK low, and after a second RESET | 1.80, 0.0, 0.0 V | not run |
+| gw_ditd_1 X pulse after a rising and a falling D, 5 fF on ERROR and Q | 597, 339 ps | not run |
 
 tests/test_dor4_vs_or4.py runs benches/dor4_vs_or4.sp on the built cells in `make test` and
 holds gw_dor4_1's rise to 1.4 times or4_1's and A's load to or4_1's, both extracted.
 gw_tdtb_1's P pulses are wider than on its schematic, where the same deck gives 227 and 205 ps
 at tt_025C_1v80 (tests/test_tdtb_phases.py runs it there), because the wiring of the
-long-channel chain slows it. The window study sizes the chain.
+long-channel chain slows it. The window study sizes the chain. benches/ditd_phases.sp runs at
+tt_025C_1v80 only. On gw_ditd_1's schematic it gives X pulses of 359 and 237 ps
+(tests/test_ditd_phases.py runs it there). The falling D's pulse is the shorter because it
+ends at S4, one long stage before S5.
 
 ## Yield rules
 
 `make yield` runs yield/check.tcl on every built cell and prints one report a cell, and
 `make test` runs it beside signoff. A landing is doubled when it holds two or more cuts, and
-single when a second cut does not fit (doc/yield.rst). With `make yield` at d3680cd every cell
-passes, and `/usr/bin/time magic -dnull -noconsole -norcfile yield/check.tcl CELL` gives the
-time, the median of three runs, of which Magic's start takes 0.08 s.
+single when a second cut does not fit (doc/yield.rst). With `make yield` at d3680cd, and at
+a597b35 for gw_ditd_1, every cell passes, and `/usr/bin/time magic -dnull -noconsole -norcfile
+yield/check.tcl CELL` gives the time, the median of three runs, of which Magic's start takes
+0.08 s.
 
 | cell | doubled landings | single landings | checker time |
 |---|---|---|---|
 | gw_tdp5_1 | 22 | 38 | 0.35 s |
 | gw_dor4_1 | 5 | 24 | 0.79 s |
 | gw_tdtb_1 | 23 | 95 | 2.11 s |
+| gw_ditd_1 | 33 | 81 | 2.08 s |
 
 ## Set-up
 
@@ -139,21 +148,22 @@ on PATH, and runs `make test`.
 
 ## CI time
 
-Measured on 2026-12-20 at d3680cd in clean clones (`git clone . /tmp/x`), each step timed alone
+Measured on 2026-12-20 at a597b35 in clean clones (`git clone . /tmp/x`), each step timed alone
 with an empty HOME. The 2-core column ran under `taskset -c 0,1`. Times of the same step vary by
-up to a half from run to run on this machine. pytest runs its two long ngspice fixtures, the
-gw_tdtb_1 and gw_dor4_1 benches, one after the other, so it takes as long on 8 cores as on 2.
+up to a half from run to run on this machine. pytest runs its three long ngspice fixtures, the
+gw_tdtb_1, gw_ditd_1 and gw_dor4_1 benches, one after the other, so it takes nearly as long on
+8 cores as on 2.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| cells (three Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.4 s | 2.5 s |
-| test environment, first run only | `make build/venv/requirements.txt` | 7.5 s | 8.4 s |
-| extracted netlists, three cells and or4_1 | `make -j8 extracted` / `make -j2 extracted` | 1.8 s | 3.3 s |
-| signoff, whole run | `signoff run signoff/guard_window.toml` | 15.9 s | 29.2 s |
-| yield checker, three cells | `make -j8 yield` / `make -j2 yield` | 2.4 s | 2.7 s |
-| pytest (76 tests, with nine ngspice runs in two groups) | `build/venv/bin/python -m pytest -q tests` | 89 s | 85 s |
-| CI, whole, with apt-get and the test environment | `bash .ci/run` | 124 s | 117 s |
-| benches, not in CI, in a clean clone | `make benches` | 150 s | not run |
+| cells (four Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.4 s | 2.3 s |
+| test environment, first run only | `make build/venv/requirements.txt` | 8.0 s | 7.4 s |
+| extracted netlists, four cells and or4_1 | `make -j8 extracted` / `make -j2 extracted` | 1.8 s | 3.8 s |
+| signoff, whole run | `signoff run signoff/guard_window.toml` | 23.0 s | 35.4 s |
+| yield checker, four cells | `make -j8 yield` / `make -j2 yield` | 1.8 s | 2.3 s |
+| pytest, 103 tests | `build/venv/bin/python -m pytest -q tests` | 93 s | 95 s |
+| CI, whole, with apt-get and the test environment | `bash .ci/run` | 131 s | 185 s |
+| benches, not in CI, in a clean clone | `make extracted benches` | 174 s | not run |
 
 Characterisation, routing and the study are not built yet. Each item that adds one renews this
 table.
