@@ -315,3 +315,42 @@ proc gw::mcon {x y} {
     set h [expr {[gw::r mcon] / 2.0}]
     gw::rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
+
+# Contact of a device w wide at x: one cut (n low at the rail's side, p high), two cuts
+# with li1 tall in y or wide in x, or on a pfet one cut low for li1 that goes down.
+proc gw::contact {side kind x w} {
+    set x0 [expr {$x - 0.085}]
+    set x1 [expr {$x + 0.085}]
+    if {$side eq "n"} {
+        set d0 [gw::f ndiff_y0]
+        set d1 [expr {$d0 + $w}]
+        set one {0.34 0.51}
+        set two [list [expr {$d0 + 0.04}] [expr {$d0 + 0.55}]]
+    } else {
+        set d1 [gw::f pdiff_y1]
+        set d0 [expr {$d1 - $w}]
+        set one {2.21 2.38}
+        set two [list [expr {$d1 - 0.55}] [expr {$d1 - 0.04}]]
+    }
+    switch "$side $kind" {
+        "n one" - "p one" { gw::trim $side $x0 $x1 $d0 $d1 {*}$one }
+        "n tall" - "p tall" { gw::trim $side $x0 $x1 $d0 $d1 {*}$two }
+        "n wide" - "p wide" { gw::trim $side $x0 $x1 $d0 $d1 {*}$two x }
+        "p low" { gw::trim p $x0 $x1 $d0 $d1 [expr {$d0 + 0.04}] [expr {$d0 + 0.21}] }
+        default { error "gw::contact: $side $kind" }
+    }
+}
+
+# Series node without a contact between gates ga and gb on an n strip w wide. At the least
+# pitch each gencell's contact overlaps the other gate, so both gates are painted again with
+# the device type unlocked, as the kit's generator does.
+proc gw::series {ga gb l w} {
+    set n0 [gw::f ndiff_y0]
+    set h [expr {$l / 2.0}]
+    gw::uncontact n [expr {$ga - $h}] [expr {$gb + $h}] $n0 [expr {$n0 + $w}]
+    tech unlock scnfet
+    foreach g [list $ga $gb] {
+        gw::rect scnfet [expr {$g - $h}] $n0 [expr {$g + $h}] [expr {$n0 + $w}]
+    }
+    tech revert
+}

@@ -264,12 +264,29 @@ proc track_pin {name number lo hi xc j direction} {
     gw::pin $name $number $i $j $direction
 }
 
-# First place at or right of x, by grid steps of 0.005 um, for a latch followed by clk where
-# each pin of the cell's own pin_reach finds a track.
-proc latch_place {x size} {
+# Reach of the pins' li1 around clk at xc, after a latch of size's width: Q from its join to
+# 0.175 um short of CLKP's join, CLK from 0.175 um past CLKP's join to its gate contact. With
+# mirrored, ERROR of a mirrored latch right of clk, from 0.175 um past CLKN's join to its own.
+proc latch_pin_reach {xc size {mirrored 0}} {
+    set columns [clk_columns $xc [dict get $size clk]]
+    dict with columns {}
+    set edge [expr {0.085 + 0.175}]
+    set q [expr {$xc - [dict get $size latch] + [latch_output]}]
+    set reach [dict create \
+        Q [list [expr {$q - 0.085}] [expr {$kp - $edge}] $q] \
+        CLK [list [expr {$kp + $edge}] [expr {$x1 - 0.04}] [expr {$x1 - 0.125}]]]
+    if {$mirrored} {
+        set error [expr {$xc + [dict get $size clk] + [dict get $size latch] - [latch_output]}]
+        dict set reach ERROR [list [expr {$kn + $edge}] [expr {$error + 0.085}] $error]
+    }
+    return $reach
+}
+
+# first latch place at or right of x, by grid steps of 0.005 um, where each pin finds a track
+proc latch_place {x size {mirrored 0}} {
     while {1} {
         set found 1
-        dict for {name reach} [pin_reach [expr {$x + [dict get $size latch]}] $size] {
+        dict for {name reach} [latch_pin_reach [expr {$x + [dict get $size latch]}] $size $mirrored] {
             if {[track_in {*}[lrange $reach 0 1]] eq ""} { set found 0 }
         }
         if {$found} { return $x }

@@ -1,5 +1,6 @@
 # Transition pulse generator: an inverter DN of D, a chain of long-channel inverter pairs and
-# an AOI22 whose output Y is low while the chain is settled.
+# an AOI22 whose output Y pulses on each D edge until the chain catches up. With the chain
+# driven by DN, Y rests low and pulses high. Driven by D, it rests high and pulses low.
 #   chain nfets: DN [D] VGND [IN] S1, then S2 [S1] VGND [S2] S3, and on for each pair
 #   chain pfets: the same, with a width step after DN
 #   aoi nfets: VGND [SL] YA [D] Y [DN] YB [SM] VGND
@@ -8,28 +9,6 @@
 # tracks carry DN at 0.82..1.05, D at 1.23..1.46 and SM at 1.605..1.835 over the chain into
 # the aoi. Y's met1 rises at the Y pfet contact only to 1.425, so that SM crosses above it to
 # its gate right of Y. Y leaves on met1 at 0.385..0.615 to the right edge, and DN on lane L.
-
-# contact at x on a device w wide: one cut, two cuts with li1 wide in x or tall in y,
-# or one cut low on a pfet for li1 that goes down
-proc pulse_contact {side kind x w} {
-    set x0 [expr {$x - 0.085}]
-    set x1 [expr {$x + 0.085}]
-    if {$side eq "n"} {
-        set d0 [gw::f ndiff_y0]
-        set d1 [expr {$d0 + $w}]
-    } else {
-        set d1 [gw::f pdiff_y1]
-        set d0 [expr {$d1 - $w}]
-    }
-    switch "$side $kind" {
-        "n one" { gw::trim n $x0 $x1 $d0 $d1 0.34 0.51 }
-        "p one" { gw::trim p $x0 $x1 $d0 $d1 2.21 2.38 }
-        "p wide" { gw::trim p $x0 $x1 $d0 $d1 [expr {$d1 - 0.55}] [expr {$d1 - 0.04}] x }
-        "p tall" { gw::trim p $x0 $x1 $d0 $d1 [expr {$d1 - 0.55}] [expr {$d1 - 0.04}] }
-        "p low" { gw::trim p $x0 $x1 $d0 $d1 [expr {$d0 + 0.04}] [expr {$d0 + 0.21}] }
-        default { error "pulse_contact: $side $kind" }
-    }
-}
 
 # Pulse generator from x0 with pairs chain pairs after S1, chain pfets p_slow wide, chain
 # input input (DN or D), and island ends end um short of the frame's break pitch. Returns
@@ -102,18 +81,18 @@ proc pulse_section {x0 pairs p_slow input end} {
     }
     set chain [list $c0 $c2]
     foreach pair $pair_list { lappend chain {*}[lrange $pair 2 4] }
-    foreach x [list {*}$chain $e0 $e2 $e4] { pulse_contact n one $x $n }
-    pulse_contact p wide $c0 $p_fast
-    pulse_contact p one $c2 $p_slow
+    foreach x [list {*}$chain $e0 $e2 $e4] { gw::contact n one $x $n }
+    gw::contact p wide $c0 $p_fast
+    gw::contact p one $c2 $p_slow
     foreach pair $pair_list {
         lassign $pair xa xb ca cv cb
-        pulse_contact p one $ca $p_slow
-        pulse_contact p [expr {$two ? "wide" : "one"}] $cv $p_slow
-        pulse_contact p one $cb $p_slow
+        gw::contact p one $ca $p_slow
+        gw::contact p [expr {$two ? "wide" : "one"}] $cv $p_slow
+        gw::contact p one $cb $p_slow
     }
-    foreach x [list $e0 $e2 $e4] { pulse_contact p wide $x $p_fast }
-    pulse_contact p tall $e1 $p_fast
-    pulse_contact p low $e3 $p_fast
+    foreach x [list $e0 $e2 $e4] { gw::contact p wide $x $p_fast }
+    gw::contact p tall $e1 $p_fast
+    gw::contact p low $e3 $p_fast
     foreach x [list $e1 $e3] {
         gw::uncontact n [expr {$x - $half + $L / 2.0}] [expr {$x + $half - $L / 2.0}] $n0 [expr {$n0 + $n}]
     }

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT, magicrc
 
-CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.lef"))
+CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.tcl"))
 
 
 def test_unknown_cell_fails_and_names_it(tmp_path):

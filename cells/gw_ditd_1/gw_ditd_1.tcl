@@ -12,55 +12,15 @@
 # joins its contacts and both X gates on met1 above it.
 # The checks measure corners as Euclidean, and several gaps here rely on it.
 
-# paint with x relative to the section's left edge
-proc hold_box {x0 layer a y0 b y1} {
-    gw::rect $layer [expr {$x0 + $a}] $y0 [expr {$x0 + $b}] $y1
-}
-
 # midpoint on the 0.005 um grid
 proc hold_mid {a b} { return [expr {round(($a + $b) * 100) / 200.0}] }
-
-# Shared node between the gate edges a and b: gencell's contacts there are cleared and the
-# diffusion painted again. side is n or p, d0 and d1 the diffusion's height.
-proc hold_clear {x0 side a b d0 d1} {
-    set diff [expr {$side eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$side eq "n" ? "ndiffc" : "pdiffc"}]
-    gw::box [expr {$x0 + $a}] [expr {$d0 - 0.02}] [expr {$x0 + $b}] [expr {$d1 + 0.02}]
-    erase $cont
-    erase li1
-    hold_box $x0 $diff $a $d0 $b $d1
-}
-
-# diffusion contact centred at c, cuts from y0 to y1, li1 enclosing them in x or y
-proc hold_contact {x0 side a b d0 d1 c y0 y1 enc} {
-    hold_clear $x0 $side $a $b $d0 $d1
-    set cont [expr {$side eq "n" ? "ndiffc" : "pdiffc"}]
-    hold_box $x0 $cont [expr {$c - 0.085}] $y0 [expr {$c + 0.085}] $y1
-    switch -- $enc {
-        x { hold_box $x0 li1 [expr {$c - 0.165}] $y0 [expr {$c + 0.165}] $y1 }
-        y { hold_box $x0 li1 [expr {$c - 0.085}] [expr {$y0 - 0.08}] [expr {$c + 0.085}] [expr {$y1 + 0.08}] }
-        default { error "hold_contact: enc is x or y" }
-    }
-}
-
-# Series node with no contact between the gates ga and gb. At the least pitch each gencell's
-# contact overlaps the other gate, so both gates are painted again with the type unlocked.
-proc hold_series {x0 ga gb w} {
-    set n0 [gw::f ndiff_y0]
-    gw::uncontact n [expr {$x0 + $ga - 0.075}] [expr {$x0 + $gb + 0.075}] $n0 [expr {$n0 + $w}]
-    tech unlock scnfet
-    foreach g [list $ga $gb] {
-        hold_box $x0 scnfet [expr {$g - 0.075}] $n0 [expr {$g + 0.075}] [expr {$n0 + $w}]
-    }
-    tech revert
-}
 
 # Gate contact with its cut's lower left corner at (cx, cy). Poly reaches 0.08 um past the
 # cut on the sides given by enc and 0.05 um on the others.
 proc hold_pad {x0 cx cy enc} {
     if {$enc eq "x"} { set ex 0.08; set ey 0.05 } else { set ex 0.05; set ey 0.08 }
-    hold_box $x0 poly [expr {$cx - $ex}] [expr {$cy - $ey}] [expr {$cx + 0.17 + $ex}] [expr {$cy + 0.17 + $ey}]
-    hold_box $x0 polycont $cx $cy [expr {$cx + 0.17}] [expr {$cy + 0.17}]
+    latch_rect $x0 1 poly [expr {$cx - $ex}] [expr {$cx + 0.17 + $ex}] [expr {$cy - $ey}] [expr {$cy + 0.17 + $ey}]
+    latch_rect $x0 1 polycont $cx [expr {$cx + 0.17}] $cy [expr {$cy + 0.17}]
 }
 
 # mcon centred at x relative to the section
@@ -116,8 +76,8 @@ proc hold_section {x0} {
     gw::pfet MPXR [expr {$x0 + $g9}] 0.64 $L
 
     # series nodes first, so that their clearing leaves the contacts' li1 alone
-    hold_series $x0 $g2 $g3 $w
-    hold_series $x0 $g6 $g7 $w
+    gw::series [expr {$x0 + $g2}] [expr {$x0 + $g3}] $L $w
+    gw::series [expr {$x0 + $g6}] [expr {$x0 + $g7}] $L $w
     gw::uncontact p [expr {$x0 + $g8 + 0.075}] [expr {$x0 + $g9 - 0.075}] $px $p1
 
     # n contacts, two cuts each, li1 held in x off the rail where the node is not VGND
@@ -142,20 +102,20 @@ proc hold_section {x0} {
             [expr {$g8 + 0.075}] [expr {$g9 - 0.075}] $cx x \
             [expr {$g9 + 0.075}] [expr {$g10 - 0.075}] $cv4 y \
             [expr {$g10 + 0.075}] [expr {$g10 + 0.365}] $cs2 x] {
-        hold_contact $x0 n $a $b $n0 $nt $c $c0 $c1 $enc
+        latch_contact $x0 1 n $a $b $n0 $nt $c $c0 $c1 $enc
     }
 
     # p contacts: two cuts on MERP and on MPXR's VPWR, one on the hold pair and on X, whose
     # li1 would come too near the rail or MW0X's gate contact if it held two
     set cpsb [expr {$g4 - 0.22}]
     set cpx [expr {$g8 - 0.22}]
-    hold_contact $x0 p [expr {$g1 - 0.365}] [expr {$g1 - 0.075}] $pe $p1 $ce 1.85 2.36 x
-    hold_contact $x0 p [expr {$g1 + 0.075}] [expr {$g1 + 0.365}] $pe $p1 $cv1 1.85 2.36 y
-    hold_contact $x0 p [expr {$g4 - 0.365}] [expr {$g4 - 0.075}] $ph $p1 $cpsb 2.21 2.38 y
-    hold_contact $x0 p [expr {$g4 + 0.075}] [expr {$g5 - 0.075}] $ph $p1 $cv2 2.21 2.38 y
-    hold_contact $x0 p [expr {$g5 + 0.075}] [expr {$g5 + 0.365}] $ph $p1 $cs 2.21 2.38 y
-    hold_contact $x0 p [expr {$g8 - 0.365}] [expr {$g8 - 0.075}] $px $p1 $cpx 2.21 2.38 y
-    hold_contact $x0 p [expr {$g9 + 0.075}] [expr {$g9 + 0.365}] $px $p1 $cv4 1.905 2.415 y
+    latch_contact $x0 1 p [expr {$g1 - 0.365}] [expr {$g1 - 0.075}] $pe $p1 $ce 1.85 2.36 x
+    latch_contact $x0 1 p [expr {$g1 + 0.075}] [expr {$g1 + 0.365}] $pe $p1 $cv1 1.85 2.36 y
+    latch_contact $x0 1 p [expr {$g4 - 0.365}] [expr {$g4 - 0.075}] $ph $p1 $cpsb 2.21 2.38 y
+    latch_contact $x0 1 p [expr {$g4 + 0.075}] [expr {$g5 - 0.075}] $ph $p1 $cv2 2.21 2.38 y
+    latch_contact $x0 1 p [expr {$g5 + 0.075}] [expr {$g5 + 0.365}] $ph $p1 $cs 2.21 2.38 y
+    latch_contact $x0 1 p [expr {$g8 - 0.365}] [expr {$g8 - 0.075}] $px $p1 $cpx 2.21 2.38 y
+    latch_contact $x0 1 p [expr {$g9 + 0.075}] [expr {$g9 + 0.365}] $px $p1 $cv4 1.905 2.415 y
 
     # MERP's, MHP1's and MPXN's ends 0.04 um past the cuts beside the high X contacts
     gw::box [expr {$x0 + $g1 + 0.345}] $pe [expr {$x0 + $g1 + 0.365}] $p1
@@ -166,8 +126,8 @@ proc hold_section {x0} {
     erase pdiff
 
     # rails
-    foreach c [list $cv1 $cv2 $cv3 $cv4] { hold_box $x0 li1 [expr {$c - 0.085}] 0 [expr {$c + 0.085}] 0.30 }
-    foreach c [list $cv1 $cv2 $cv4] { hold_box $x0 li1 [expr {$c - 0.085}] 2.40 [expr {$c + 0.085}] $top }
+    foreach c [list $cv1 $cv2 $cv3 $cv4] { latch_rect $x0 1 li1 [expr {$c - 0.085}] [expr {$c + 0.085}] 0 0.30 }
+    foreach c [list $cv1 $cv2 $cv4] { latch_rect $x0 1 li1 [expr {$c - 0.085}] [expr {$c + 0.085}] 2.40 $top }
 
     # gate lines
     foreach {g y1} [list $g1 $pe $g2 1.33 $g3 1.99 $g4 $ph $g5 $ph $g6 1.99 $g7 1.33 $g8 $px $g9 $px $g10 1.33] {
@@ -179,76 +139,76 @@ proc hold_section {x0} {
     hold_pad $x0 [expr {$g1 - 0.145}] 1.195 y
     hold_pad $x0 [expr {$g2 - 0.145}] $low y
     hold_pad $x0 $kx3 $high x
-    hold_box $x0 poly [expr {$kx3 - 0.08}] [expr {$high - 0.05}] [expr {$g3 + 0.075}] [expr {$high + 0.22}]
+    latch_rect $x0 1 poly [expr {$kx3 - 0.08}] [expr {$g3 + 0.075}] [expr {$high - 0.05}] [expr {$high + 0.22}]
     set kx4 [expr {$g4 - 0.085}]
     hold_pad $x0 $kx4 $low y
     hold_pad $x0 $kx5 1.625 y
     hold_pad $x0 $kx6 $high x
-    hold_box $x0 poly [expr {$g6 - 0.075}] [expr {$high - 0.05}] [expr {$kx6 + 0.25}] [expr {$high + 0.22}]
+    latch_rect $x0 1 poly [expr {$g6 - 0.075}] [expr {$kx6 + 0.25}] [expr {$high - 0.05}] [expr {$high + 0.22}]
     hold_pad $x0 [expr {$g7 - 0.025}] $low y
     hold_pad $x0 $kx8 $low y
     set kr [expr {$g9 + 0.22}]
-    hold_box $x0 poly [expr {$g9 - 0.075}] 1.0 [expr {$g10 + 0.075}] 1.33
+    latch_rect $x0 1 poly [expr {$g9 - 0.075}] [expr {$g10 + 0.075}] 1.0 1.33
     hold_pad $x0 [expr {$kr - 0.085}] $low y
 
     # li1 of the gate contacts
-    hold_box $x0 li1 [expr {$g2 - 0.225}] $low [expr {$g2 + 0.105}] [expr {$low + 0.17}]
-    hold_box $x0 li1 [expr {$kx3 - 0.08}] $high [expr {$kx3 + 0.25}] [expr {$high + 0.17}]
-    hold_box $x0 li1 [expr {$kx6 - 0.08}] $high [expr {$kx6 + 0.25}] [expr {$high + 0.17}]
-    hold_box $x0 li1 [expr {$g7 - 0.105}] $low [expr {$g7 + 0.225}] [expr {$low + 0.17}]
-    hold_box $x0 li1 [expr {$kx8 - 0.08}] $low [expr {$kx8 + 0.25}] [expr {$low + 0.17}]
-    hold_box $x0 li1 [expr {$kr - 0.165}] $low [expr {$kr + 0.165}] [expr {$low + 0.17}]
+    latch_rect $x0 1 li1 [expr {$g2 - 0.225}] [expr {$g2 + 0.105}] $low [expr {$low + 0.17}]
+    latch_rect $x0 1 li1 [expr {$kx3 - 0.08}] [expr {$kx3 + 0.25}] $high [expr {$high + 0.17}]
+    latch_rect $x0 1 li1 [expr {$kx6 - 0.08}] [expr {$kx6 + 0.25}] $high [expr {$high + 0.17}]
+    latch_rect $x0 1 li1 [expr {$g7 - 0.105}] [expr {$g7 + 0.225}] $low [expr {$low + 0.17}]
+    latch_rect $x0 1 li1 [expr {$kx8 - 0.08}] [expr {$kx8 + 0.25}] $low [expr {$low + 0.17}]
+    latch_rect $x0 1 li1 [expr {$kr - 0.165}] [expr {$kr + 0.165}] $low [expr {$low + 0.17}]
 
     # ERROR: n and p contacts joined left of MERN's gate contact, in a step round the corner
     # of the clock section's p contact
-    hold_box $x0 li1 [expr {$g1 - 0.49}] $c0 [expr {$g1 - 0.32}] 1.805
-    hold_box $x0 li1 [expr {$g1 - 0.46}] 1.695 [expr {$g1 - 0.29}] 2.36
+    latch_rect $x0 1 li1 [expr {$g1 - 0.49}] [expr {$g1 - 0.32}] $c0 1.805
+    latch_rect $x0 1 li1 [expr {$g1 - 0.46}] [expr {$g1 - 0.29}] 1.695 2.36
 
     # SB: up left of MHN1's gate contact to the row to MERN's gate, on up right of MW1X's
     # contact to the p contact, and the row to MHN2's gate
     set sb0 [expr {$kx3 + 0.425}]
     set sb1 [expr {$sb0 + 0.17}]
-    hold_box $x0 li1 [expr {$g4 - 0.51}] $c0 [expr {$g4 - 0.34}] 1.595
-    hold_box $x0 li1 $sb0 1.425 $sb1 2.46
-    hold_box $x0 li1 [expr {$cpsb - 0.085}] 2.13 [expr {$cpsb + 0.085}] 2.46
-    hold_box $x0 li1 [expr {$g1 - 0.145}] 1.115 [expr {$g1 + 0.025}] 1.595
-    hold_box $x0 li1 [expr {$g1 - 0.145}] 1.425 $sb1 1.595
-    hold_box $x0 li1 $sb0 1.625 [expr {$kx5 + 0.17}] 1.795
-    hold_box $x0 li1 $kx5 1.545 [expr {$kx5 + 0.17}] 1.875
+    latch_rect $x0 1 li1 [expr {$g4 - 0.51}] [expr {$g4 - 0.34}] $c0 1.595
+    latch_rect $x0 1 li1 $sb0 $sb1 1.425 2.46
+    latch_rect $x0 1 li1 [expr {$cpsb - 0.085}] [expr {$cpsb + 0.085}] 2.13 2.46
+    latch_rect $x0 1 li1 [expr {$g1 - 0.145}] [expr {$g1 + 0.025}] 1.115 1.595
+    latch_rect $x0 1 li1 [expr {$g1 - 0.145}] $sb1 1.425 1.595
+    latch_rect $x0 1 li1 $sb0 [expr {$kx5 + 0.17}] 1.625 1.795
+    latch_rect $x0 1 li1 $kx5 [expr {$kx5 + 0.17}] 1.545 1.875
 
     # S: the column right of MHN2's gate contact, the row to MHN1's gate and the row over
     # the right part to MRST's drain
     set s0 [expr {$sc - 0.085}]
     set s1 [expr {$sc + 0.085}]
-    hold_box $x0 li1 $s0 $c0 $s1 2.46
-    hold_box $x0 li1 [expr {$kx4 - 0.08}] $low $s1 [expr {$low + 0.17}]
-    hold_box $x0 li1 $s0 1.425 [expr {$g7 + 0.4}] 1.595
-    hold_box $x0 li1 [expr {$kx6 + 0.345}] 1.45 [expr {$cs2 + 0.085}] 1.62
-    hold_box $x0 li1 [expr {$cs2 - 0.085}] $c0 [expr {$cs2 + 0.085}] 1.62
+    latch_rect $x0 1 li1 $s0 $s1 $c0 2.46
+    latch_rect $x0 1 li1 [expr {$kx4 - 0.08}] $s1 $low [expr {$low + 0.17}]
+    latch_rect $x0 1 li1 $s0 [expr {$g7 + 0.4}] 1.425 1.595
+    latch_rect $x0 1 li1 [expr {$kx6 + 0.345}] [expr {$cs2 + 0.085}] 1.45 1.62
+    latch_rect $x0 1 li1 [expr {$cs2 - 0.085}] [expr {$cs2 + 0.085}] $c0 1.62
 
     # X: the p contact's li1 down to its cut to met1, the n contact's right to its own
     set xm [expr {$kx8 + 0.38}]
-    hold_box $x0 li1 [expr {$cpx - 0.085}] 1.825 [expr {$cpx + 0.085}] 2.46
-    hold_box $x0 li1 [expr {$cx - 0.165}] $c0 [expr {$xm + 0.085}] $c1
+    latch_rect $x0 1 li1 [expr {$cpx - 0.085}] [expr {$cpx + 0.085}] 1.825 2.46
+    latch_rect $x0 1 li1 [expr {$cx - 0.165}] [expr {$xm + 0.085}] $c0 $c1
 
     # CLKP: down over MERN's column and in under the X contact to its gate
     set kp [expr {$g2 - 0.06}]
-    hold_box $x0 met1 0 2.195 [expr {$g1 + 0.115}] 2.335
-    hold_box $x0 met1 [expr {$g1 - 0.115}] 1.05 [expr {$g1 + 0.115}] 2.335
-    hold_box $x0 met1 [expr {$g1 - 0.115}] 1.05 [expr {$kp + 0.145}] 1.28
+    latch_rect $x0 1 met1 0 [expr {$g1 + 0.115}] 2.195 2.335
+    latch_rect $x0 1 met1 [expr {$g1 - 0.115}] [expr {$g1 + 0.115}] 1.05 2.335
+    latch_rect $x0 1 met1 [expr {$g1 - 0.115}] [expr {$kp + 0.145}] 1.05 1.28
     hold_mcon $x0 $kp 1.165
 
     # CLKN: 0.145 um high where CLKP runs above it, up to its gate
     set kn [expr {$g7 - 0.015}]
-    hold_box $x0 met1 0 0.76 0.2 1.05
-    hold_box $x0 met1 0 0.76 [expr {$kn + 0.115}] 0.905
-    hold_box $x0 met1 [expr {$kn - 0.115}] 0.76 [expr {$kn + 0.115}] 1.31
+    latch_rect $x0 1 met1 0 0.2 0.76 1.05
+    latch_rect $x0 1 met1 0 [expr {$kn + 0.115}] 0.76 0.905
+    latch_rect $x0 1 met1 [expr {$kn - 0.115}] [expr {$kn + 0.115}] 0.76 1.31
     hold_mcon $x0 $kn 1.165
 
     # XN: on to its gate, up beside X's drop
     set kxn [expr {$kx8 + 0.005}]
-    hold_box $x0 met1 0 0.385 [expr {$kxn + 0.115}] 0.615
-    hold_box $x0 met1 [expr {$kxn - 0.115}] 0.385 [expr {$kxn + 0.115}] 1.31
+    latch_rect $x0 1 met1 0 [expr {$kxn + 0.115}] 0.385 0.615
+    latch_rect $x0 1 met1 [expr {$kxn - 0.115}] [expr {$kxn + 0.115}] 0.385 1.31
     hold_mcon $x0 $kxn 1.165
 
     # X: both gates, the p drain and the n drain on met1
@@ -258,9 +218,9 @@ proc hold_section {x0} {
     hold_mcon $x0 $x6 1.855
     hold_mcon $x0 $cpx 1.91
     hold_mcon $x0 $xm 0.53
-    hold_box $x0 met1 [expr {$x3 - 0.145}] 1.74 [expr {$xm + 0.115}] 1.97
-    hold_box $x0 met1 [expr {$cpx - 0.115}] 1.74 [expr {$cpx + 0.115}] 2.055
-    hold_box $x0 met1 [expr {$xm - 0.115}] 0.385 [expr {$xm + 0.115}] 1.97
+    latch_rect $x0 1 met1 [expr {$x3 - 0.145}] [expr {$xm + 0.115}] 1.74 1.97
+    latch_rect $x0 1 met1 [expr {$cpx - 0.115}] [expr {$cpx + 0.115}] 1.74 2.055
+    latch_rect $x0 1 met1 [expr {$xm - 0.115}] [expr {$xm + 0.115}] 0.385 1.97
 
     # pins and probe labels
     track_pin ERROR 8 [expr {$x0 - 0.025}] [expr {$x0 + $cv1 - 0.26}] [expr {$x0 + $g1 - 0.405}] 2 output
@@ -272,18 +232,6 @@ proc hold_section {x0} {
 }
 
 set size [dict create pulse 7.35 latch 4.405 clk 1.56 hold 5.055]
-
-# reach of the pins' li1 around clk at xc: Q from its join to 0.175 um short of CLKP's join,
-# CLK from 0.175 um past CLKP's join to its gate contact
-proc pin_reach {xc size} {
-    set columns [clk_columns $xc [dict get $size clk]]
-    dict with columns {}
-    set edge [expr {0.085 + 0.175}]
-    set q [expr {$xc - [dict get $size latch] + [latch_output]}]
-    return [dict create \
-        Q [list [expr {$q - 0.085}] [expr {$kp - $edge}] $q] \
-        CLK [list [expr {$kp + $edge}] [expr {$x1 - 0.04}] [expr {$x1 - 0.125}]]]
-}
 
 # places: qlatch right of pulse where every pin finds a track
 set xq [latch_place [dict get $size pulse] $size]
@@ -308,7 +256,7 @@ foreach {name x0 x1} [list pulse 0 [pulse_section 0 2 0.59 D 0.02] \
 gw::rect met1 [expr {$xq - 0.1}] 0.385 [expr {$xh + 0.1}] 0.615
 
 # pins: inputs, VGND VNB VPB VPWR, outputs
-set reach [pin_reach $xc $size]
+set reach [latch_pin_reach $xc $size]
 track_pin CLK 1 {*}[dict get $reach CLK] 4 input
 gw::pin D 2 1 4 input
 gw::supply_pins 4 5 6 7

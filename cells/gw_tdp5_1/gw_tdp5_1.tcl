@@ -49,29 +49,6 @@ gw::uncontact n [expr {$b2 + $L / 2.0}] [expr {$a2 - $L / 2.0}] $n0 [expr {$n0 +
 gw::uncontact p [expr {$a1 + $L / 2.0}] [expr {$b2 - $L / 2.0}] [expr {$p1 - $xnor_p}] $p1
 gw::rect pdiff [expr {$a2 + $L / 2.0}] [expr {$p1 - $xnor_p}] [expr {$nb - $L / 2.0}] $p1
 
-# contact at x on a device w wide: one cut at the rail's side, or two cuts with li1 wide
-# in x, or two cuts with li1 tall in y where li1 is the rail's own net
-proc contact {side kind x w} {
-    set x0 [expr {$x - 0.085}]
-    set x1 [expr {$x + 0.085}]
-    if {$side eq "n"} {
-        set d0 [gw::f ndiff_y0]
-        set d1 [expr {$d0 + $w}]
-        set one {0.34 0.51}
-        set two [list [expr {$d0 + 0.04}] [expr {$d0 + 0.55}]]
-    } else {
-        set d1 [gw::f pdiff_y1]
-        set d0 [expr {$d1 - $w}]
-        set one {2.21 2.38}
-        set two [list [expr {$d1 - 0.55}] [expr {$d1 - 0.04}]]
-    }
-    switch $kind {
-        one { gw::trim $side $x0 $x1 $d0 $d1 {*}$one }
-        tall { gw::trim $side $x0 $x1 $d0 $d1 {*}$two }
-        wide { gw::trim $side $x0 $x1 $d0 $d1 {*}$two x }
-    }
-}
-
 # chain contacts
 # The nfets are too narrow for two cuts, and the pfets' first output and first rail keep one
 # because the A pin comes near below them.
@@ -80,20 +57,20 @@ foreach base [list $pair1 $pair2] {
     lappend chain_x [expr {$base - $chain_half}] [expr {$base + $chain_half}] [expr {$base + $chain_pitch * 1.5}]
 }
 lappend chain_x [expr {$g5 - $chain_half}] [expr {$g5 + $chain_half}]
-foreach x $chain_x { contact n one $x $chain_n }
-foreach x [lrange $chain_x 0 1] { contact p one $x $chain_p }
-foreach x [lrange $chain_x 2 end] { contact p wide $x $chain_p }
+foreach x $chain_x { gw::contact n one $x $chain_n }
+foreach x [lrange $chain_x 0 1] { gw::contact p one $x $chain_p }
+foreach x [lrange $chain_x 2 end] { gw::contact p wide $x $chain_p }
 
 # xnor contacts
 # One cut stays on MOB's VGND under the B lane, on MPA's NB over the Y lane and on MONB's Y
 # beside M2's wide li1. The VPWR diffusion that MPA and MPONB share has one at each gate.
 foreach {kind x} [list one [expr {$b1 - $half}] wide [expr {$b1 + $half}] tall [expr {$a1 + $half}] \
         wide [expr {$a2 + $half}] wide [expr {$nb - $half}] one [expr {$nb + $half}]] {
-    contact n $kind $x $xnor_n
+    gw::contact n $kind $x $xnor_n
 }
 foreach {kind x} [list wide [expr {$b1 - $half}] tall [expr {$b1 + $half}] wide [expr {$b2 + $half}] \
         one [expr {$a2 - $half}] one [expr {$a2 + $half}] one [expr {$nb - $half}] wide [expr {$nb + $half}]] {
-    contact p $kind $x $xnor_p
+    gw::contact p $kind $x $xnor_p
 }
 
 # rails

@@ -13,20 +13,6 @@
 # gates, and MFOOT's gate turns left under the lane to its contact at the edge, so that
 # P's gate contact can sit left of MP.
 
-# Series node without a contact between gates ga and gb. At this pitch each gencell's
-# contact overlaps the other gate, so both gates are painted again with the device type
-# unlocked, as the kit's generator does.
-proc dyn_series {ga gb l w} {
-    set n0 [gw::f ndiff_y0]
-    set h [expr {$l / 2.0}]
-    gw::uncontact n [expr {$ga - $h}] [expr {$gb + $h}] $n0 [expr {$n0 + $w}]
-    tech unlock scnfet
-    foreach g [list $ga $gb] {
-        gw::rect scnfet [expr {$g - $h}] $n0 [expr {$g + $h}] [expr {$n0 + $w}]
-    }
-    tech revert
-}
-
 # contact of one cut at x, its li1 from y0 to y1
 proc dyn_contact {side x w y0 y1} {
     set x0 [expr {$x - 0.085}]
@@ -79,7 +65,7 @@ proc dyn_section {x0} {
     gw::pfet MKBP $g4 $narrow $L
 
     # F and FK without contacts, K's n contact at the width step
-    dyn_series $g0 $g1 $L $wide
+    gw::series $g0 $g1 $L $wide
     gw::uncontact n [expr {$g2 + $L / 2.0}] [expr {$g3 - $L / 2.0}] $n0 $nlow
     gw::step n $g1 $L $wide $g2 $L $narrow
     gw::trim n [expr {$g1 + 0.135}] [expr {$g2 - 0.135}] $n0 $nlow 0.34 0.51
@@ -148,23 +134,8 @@ proc dyn_section {x0} {
 set size [dict create pulse 5.705 latch 4.405 clk 1.56 dyn 2.73]
 
 
-# reach of the pins' li1 around clk at xc: Q from its join to 0.175 um short of CLKP's join,
-# CLK from 0.175 um past CLKP's join to its gate contact, ERROR from 0.175 um past CLKN's join
-# to its own
-proc pin_reach {xc size} {
-    set columns [clk_columns $xc [dict get $size clk]]
-    dict with columns {}
-    set edge [expr {0.085 + 0.175}]
-    set q [expr {$xc - [dict get $size latch] + [latch_output]}]
-    set error [expr {$xc + [dict get $size clk] + [dict get $size latch] - [latch_output]}]
-    return [dict create \
-        Q [list [expr {$q - 0.085}] [expr {$kp - $edge}] $q] \
-        CLK [list [expr {$kp + $edge}] [expr {$x1 - 0.04}] [expr {$x1 - 0.125}]] \
-        ERROR [list [expr {$kn + $edge}] [expr {$error + 0.085}] $error]]
-}
-
 # places: qlatch right of pulse where every pin finds a track
-set xq [latch_place [dict get $size pulse] $size]
+set xq [latch_place [dict get $size pulse] $size 1]
 set xc [expr {$xq + [dict get $size latch]}]
 set xe [expr {$xc + [dict get $size clk]}]
 set xd [expr {$xe + [dict get $size latch]}]
@@ -187,7 +158,7 @@ gw::rect met1 [expr {$xq - 0.1}] 0.385 [expr {$xd + 0.1}] 0.615
 gw::rect met1 [expr {$xe - 0.1}] 2.195 [expr {$xd + 0.1}] 2.335
 
 # pins: inputs, VGND VNB VPB VPWR, outputs
-set reach [pin_reach $xc $size]
+set reach [latch_pin_reach $xc $size 1]
 track_pin CLK 1 {*}[dict get $reach CLK] 4 input
 gw::pin D 2 1 4 input
 gw::supply_pins 3 4 5 6
