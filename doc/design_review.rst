@@ -227,7 +227,7 @@ run is wrong or void, and low for budgets and housekeeping.
      - high
      - MKN holds DYN low, so X stays high until gw_dor4_1's clock falls, in the cell and in
        its Verilog model. The Liberty function holds for inputs that only rise.
-     - cells/gw_dor4_1/gw_dor4_1.v holds X until CLK falls. benches/dor4_keeper_low.sp
+     - cells/gw_dor4_1/gw_dor4_1.model.v holds X until CLK falls. benches/dor4_keeper_low.sp
        holds DYN low after the only high input has fallen (row D3). The block's gate-level
        test not built yet, Order 7, row plan:review3:captured_error_held in signoff/pending.
    * - E2

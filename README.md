@@ -52,10 +52,72 @@ generator to the NOR. The chain's islands end 0.04 um past their cuts, 0.02 um s
 frame's break pitch, which brings the cell from 41 sites to 40.
 
 Each cell has its folder cells/CELL/: CELL.tcl (layout source), CELL.cdl (hand-written
-schematic, hd port order), CELL.v (Verilog model), CELL.lef (generated, committed copy).
-layout/gw_layout.tcl holds the frame and drawing procs, layout/pulse.tcl the pulse generator
-and layout/latch.tcl the latch and the clock inverters, which gw_tdtb_1 and gw_ditd_1 share. yield/rules.tsv is the yield-rule table,
-and yield/check.tcl proves every built cell against it (doc/yield.rst).
+schematic, hd port order), CELL.model.v (hand-written Verilog model, without delays), CELL.v
+(generated, the model with its specify block), CELL.arcs (the characteriser's arcs, side
+states and probed nets), and CELL.lef (generated). layout/gw_layout.tcl holds the frame and
+drawing procs, layout/pulse.tcl the pulse generator and layout/latch.tcl the latch and the
+clock inverters, which gw_tdtb_1 and gw_ditd_1 share. yield/rules.tsv is the yield-rule
+table, and yield/check.tcl proves every built cell against it (doc/yield.rst). lib/ holds the
+Liberty of each corner.
+
+## Timing views
+
+The characteriser in char/ writes the Liberty of gw_dor4_1 and gw_tdp5_1 at tt_025C_1v80
+and ss_100C_1v60, and the specify blocks of their Verilog models. It simulates only the
+netlists that `signoff extract` writes to build/extracted, which are the netlists that
+signoff's arcs check simulates. char/deck.tcl writes one ngspice deck for each cell, corner
+and arc group of cells/CELL/CELL.arcs. Each deck loads the models once and sweeps the side
+states, input slews and loads in `.control` loops. char/run.tcl runs each deck with one
+thread in a folder of its own under build/char, so that `make -j` shares the cores. A run
+fails on an error line of ngspice, a failed, missing or garbled measure, or an output that
+has not settled by the next input edge. char/liberty.tcl writes
+build/lib/guard_window__CORNER.lib, and char/specify.tcl writes build/verilog/CELL.v.
+
+The Liberty follows sky130_fd_sc_hd's:
+- Delays are taken at 50% of VDD and slews from 20 to 80%, with a straight input ramp.
+- Delay, slew and energy tables run over the kit's seven input slews, 0.01 to 1.5 ns, and
+  its seven loads for a drive of 1, 0.5 to 167.6 fF.
+- At each table point a delay is that of the slowest side state, and its slew is that
+  state's.
+- Internal energy is the supply energy of a transition beyond leakage, less half C V^2 of
+  the load, as the kit splits it between rise and fall.
+- Pin capacitance is the charge over swing of a rising and of a falling input at 0.0531 ns
+  and 3.47 fF, and `capacitance` is their mean.
+- Leakage is given for every input state, from one operating point with every source and a
+  gmin of 1e-15 S. cell_leakage_power is the mean of the states.
+- The header takes voltage and temperature from the corner, and the area is the LEF's size.
+
+| cell | Liberty |
+|---|---|
+| gw_dor4_1 | function `(CLK&(A\|B\|C\|D))`, which signoff simulates with `precharge = "!CLK"`. CLK to X rise and fall, each the slowest of the 15 side states with one or more inputs high. A, B, C and D to X rise only, because an input can only raise X while CLK is high. The clock energy with every input low. |
+| gw_tdp5_1 | no function on Y. A to Y arcs, non-unate, give the start of the pulse as the rise and its end as the fall, each the later of A's two edges. The tables stop at the kit's third load, 3.47 fF, and max_capacitance says so, because the pulse of a falling A stays below 80% of VDD into the fourth, 9.15 fF, at tt_025C_1v80. |
+| gw_tdtb_1, gw_ditd_1 | not characterised yet. Their CELL.v is the model with no specify block. |
+
+char/specify.tcl reads the committed lib/guard_window__tt_025C_1v80.lib and copies each delay
+at the third slew and the third load of its table, 0.0531329 ns and 3.47293 fF, into the
+specify block, so build/verilog changes only when the committed Liberty does.
+tests/test_specify.py proves the table point. An arc with a rise table only becomes an
+edge-sensitive path.
+
+At that point the Liberty gives gw_dor4_1 beside the kit's Liberty of or4_1, from `make char`
+at @COMMIT@:
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| gw_dor4_1 CLK to X rise, slowest side state | @TTR@ ps | @SSR@ ps |
+| sky130_fd_sc_hd__or4_1 A to X rise, its Liberty | 104.4 ps | 196.9 ps |
+| gw_dor4_1 CLK to X fall, slowest side state | @TTF@ ps | @SSF@ ps |
+| sky130_fd_sc_hd__or4_1 A to X fall, its Liberty | 521.8 ps | 1246.9 ps |
+| gw_dor4_1 A capacitance | @TTC@ fF | @SSC@ fF |
+| sky130_fd_sc_hd__or4_1 A capacitance, its Liberty | 1.438 fF | 1.373 fF |
+
+CLK to X falls slowest with all four inputs high, when the precharge pfet charges DYN and the
+foot node through the four input nfets. signoff's arcs check compares the tables with its
+own ngspice runs. In `signoff run signoff/guard_window.toml` at @COMMIT@ it passes 23 of 23
+items of gw_dor4_1 at each corner, the worst delay @DERR@% and the worst slew @SERR@% from
+ngspice. For gw_tdp5_1 its capacitance and leakage items pass, and it simulates no delay,
+because Y has no level function (signoff/pending). Its liberty check notes that it checks
+neither the senses nor the completeness of gw_tdp5_1's arcs, for the same reason.
 
 ## Bench figures
 
@@ -116,19 +178,22 @@ yield/check.tcl CELL` gives the time, the median of three runs, of which Magic's
 
 Two commands, from the project's root:
 
-    make          # builds every view of every cell under build/ (GDS, .mag, LEF)
+    make          # builds every view of every cell under build/: GDS, LEF, extracted netlists, Liberty, Verilog
     make test     # builds, extracts, signs off with signoff, runs the yield checker and pytest, prints signoff/pending
 
 `make test` makes a virtual environment, build/venv, with the packages of
 tests/requirements.txt on its first run, and runs pytest with it. No system Python changes.
 
-The other targets are below. CI runs `make extracted`, through `make test`, and none of the others.
+The other targets are below. CI runs `make extracted`, `make char` and `make verilog`, through
+`make test`, and none of the others.
 
 | target | does |
 |---|---|
-| `make views` | copies the built LEF to cells/CELL/CELL.lef, the copy that signoff's [[rebuilt]] holds to a fresh build |
+| `make views` | copies the built LEF to cells/CELL/CELL.lef and the built Liberty to lib/, then writes the Verilog from that Liberty and copies it to cells/CELL/CELL.v. These are the copies that signoff's [[rebuilt]] holds to a fresh build |
 | `make lock` | copies the locked specification into signoff/guard_window.limits.toml |
 | `make extracted` | writes each cell's netlist, extracted from its built GDS by `signoff extract`, to build/extracted/CELL.spice, and or4_1's from the kit's layout |
+| `make char` | after `make extracted`, runs the characteriser's sessions, one for each cell, corner and arc group, and writes build/lib/guard_window__CORNER.lib |
+| `make verilog` | writes build/verilog/CELL.v from cells/CELL/CELL.model.v and the committed tt Liberty |
 | `make benches` | after `make extracted`, runs the decks named in the Makefile's BENCHES with ngspice, one after another, each printing to build/benches/NAME.txt |
 
 ## Tools the project needs
@@ -138,7 +203,7 @@ The other targets are below. CI runs `make extracted`, through `make test`, and 
   that every failing item stands in signoff/pending. The exit status is 0 for PASS, OPEN and
   PARTIAL, 1 for FAIL and 2 for ERROR, so `make test` fails on FAIL and ERROR.
 - Magic 8.3 with sky130A under $PDK_ROOT, Netgen, ngspice 45, Icarus Verilog. The Makefile, the
-  decks of benches/ and the tests take the kit's root from the environment variable PDK_ROOT
+  characteriser, the decks of benches/ and the tests take the kit's root from the environment variable PDK_ROOT
   and stop without it.
 - Tcl 8.6 (tclsh), GNU make, Python 3.11 with its venv module. pytest and klayout come into
   build/venv from tests/requirements.txt.
