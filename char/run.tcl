@@ -34,9 +34,10 @@ proc run::parse_group {text arcs group vdd} {
     set values {}
     set spans {}
     set done 0
+    set error ""
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            deck::fail "ngspice: $line"
+        if {[regexp -nocase {^\s*error} $line] && $error eq ""} {
+            set error "ngspice: $line"
         }
         switch -regexp -- $line {
             {^r } {
@@ -60,6 +61,9 @@ proc run::parse_group {text arcs group vdd} {
                 set done 1
             }
         }
+    }
+    if {$error ne ""} {
+        deck::fail $error
     }
     if {!$done} {
         deck::fail "ngspice stopped before the end of the deck"

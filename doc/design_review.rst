@@ -27,9 +27,10 @@ run is wrong or void, and low for budgets and housekeeping.
        committed copy, which only ``make views`` updates and CI does not run. Datasheets
        and the report are written after the run and compared with their committed copies
        by a project test.
-     - ``make test``, signoff's rebuilt check on cells/\*/\*.lef against build/lef/\*.lef.
-       Liberty and Verilog pairs not built yet, Order 4. Datasheet and report test not
-       built yet, Order 12.
+     - ``make test``, signoff's rebuilt check on cells/\*/\*.lef against build/lef/\*.lef,
+       lib/\*.lib against build/lib/\*.lib and cells/\*/gw_\*_[0-9].v against
+       build/verilog/\*.v, all passing at 15b9e1f. Datasheet and report test not built yet,
+       Order 12.
    * - O2/L2
      - A fault patch leaves the copy's build/gds stale, so LVS fails and the row never
        runs, and a fault with two targets or a stretch target cannot fail.
@@ -141,7 +142,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - Delays, slews and energy stay 7 by 7, setup and hold are 3 by 3 as in hd's latch,
        and each ngspice session (one per cell, corner and arc group) takes at most
        5 minutes.
-     - Characteriser not built yet, Order 4 to 6.
+     - char/ at 15b9e1f, for gw_dor4_1 and gw_tdp5_1: the longest session is gw_dor4_1's
+       CLK group at ss_100C_1v60 (README.md, section "CI time"). Setup and hold tables not
+       built yet, Order 5 and 6.
    * - B4
      - A 100 us hold at tmax 1 ps is 1e8 points (hours, about 80 GB), and a Vmin trial at
        0.5 V lasts 14 us per period.
@@ -206,7 +209,9 @@ run is wrong or void, and low for budgets and housekeeping.
      - Constraints are bisected to 0.25 ps and printed at a fixed precision, and the
        specify writer reads the committed Liberty, so build/verilog changes only when the
        committed Liberty does.
-     - Not built yet, Order 4.
+     - char/specify.tcl reads lib/guard_window__tt_025C_1v80.lib, and
+       tests/test_specify.py proves the table point that it copies. Bisection to 0.25 ps
+       not built yet, Order 5 and 6.
    * - D6
      - In the kit's SPICE models an off pfet_01v8_hvt and an off nfet_01v8 leak about
        equally, so a node without a keeper drifts towards mid-rail over milliseconds and

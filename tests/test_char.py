@@ -1,10 +1,12 @@
 """The characteriser's own checks: its reading of ngspice's printout, its table picks and bounds."""
 
+import re
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, kit_root
 
 EVENTS = {
     1: ["end_X"],
@@ -129,3 +131,26 @@ def test_table_with_a_hole_fails(tmp_path):
     done = tcl(WORST.format(liberty=ROOT / "char" / "liberty.tcl", body=body), tmp_path)
     assert done.returncode == 1
     assert "no figure for 1 5 2 1 delay_rise_X" in done.stderr
+
+
+def test_pulse_truncated_one_load_past_the_table(tmp_path):
+    """gw_tdp5_1's tables stop at the kit's third load: one load further, the pulse of a falling A
+    stays below 80% of VDD at tt_025C_1v80, so a run over four loads fails."""
+    kit_root()
+    netlist = ROOT / "build" / "extracted" / "gw_tdp5_1.spice"
+    if not netlist.is_file():
+        pytest.fail("build/extracted/gw_tdp5_1.spice is missing: run `make extracted` first")
+    for name in ("char", "signoff", "cells/gw_tdp5_1", "build/extracted"):
+        (tmp_path / name).mkdir(parents=True, exist_ok=True)
+    for name in ("deck.tcl", "run.tcl"):
+        shutil.copy(ROOT / "char" / name, tmp_path / "char" / name)
+    shutil.copy(ROOT / "signoff" / "guard_window.limits.toml", tmp_path / "signoff")
+    shutil.copy(netlist, tmp_path / "build" / "extracted")
+    arcs = (ROOT / "cells" / "gw_tdp5_1" / "gw_tdp5_1.arcs").read_text()
+    assert "\nloads 3\n" in arcs
+    (tmp_path / "cells" / "gw_tdp5_1" / "gw_tdp5_1.arcs").write_text(arcs.replace("\nloads 3\n", "\nloads 4\n"))
+    done = subprocess.run(["tclsh", "char/run.tcl", "gw_tdp5_1", "tt_025C_1v80", "a"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 1
+    assert re.search(r"measure slew_(rise|fall)_Y failed at side state 0, slew \d, load 3, event 2", done.stderr), \
+        done.stderr

@@ -100,21 +100,23 @@ tests/test_specify.py proves the table point. An arc with a rise table only beco
 edge-sensitive path.
 
 At that point the Liberty gives gw_dor4_1 beside the kit's Liberty of or4_1, from `make char`
-at @COMMIT@:
+at 15b9e1f:
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| gw_dor4_1 CLK to X rise, slowest side state | @TTR@ ps | @SSR@ ps |
+| gw_dor4_1 CLK to X rise, slowest side state | 144.7 ps | 230.9 ps |
 | sky130_fd_sc_hd__or4_1 A to X rise, its Liberty | 104.4 ps | 196.9 ps |
-| gw_dor4_1 CLK to X fall, slowest side state | @TTF@ ps | @SSF@ ps |
+| gw_dor4_1 CLK to X fall, slowest side state | 361.9 ps | 594.4 ps |
 | sky130_fd_sc_hd__or4_1 A to X fall, its Liberty | 521.8 ps | 1246.9 ps |
-| gw_dor4_1 A capacitance | @TTC@ fF | @SSC@ fF |
+| gw_dor4_1 A capacitance | 1.089 fF | 1.059 fF |
 | sky130_fd_sc_hd__or4_1 A capacitance, its Liberty | 1.438 fF | 1.373 fF |
 
-CLK to X falls slowest with all four inputs high, when the precharge pfet charges DYN and the
+gw_dor4_1's CLK to X rise takes 1.39 times or4_1's A to X rise at tt_025C_1v80 and 1.17
+times at ss_100C_1v60, its fall 0.69 and 0.48 times, and its A load is 0.76 and 0.77 times
+or4_1's. CLK to X falls slowest with all four inputs high, when the precharge pfet charges DYN and the
 foot node through the four input nfets. signoff's arcs check compares the tables with its
-own ngspice runs. In `signoff run signoff/guard_window.toml` at @COMMIT@ it passes 23 of 23
-items of gw_dor4_1 at each corner, the worst delay @DERR@% and the worst slew @SERR@% from
+own ngspice runs. In `signoff run signoff/guard_window.toml` at 15b9e1f it passes 23 of 23
+items of gw_dor4_1 at each corner, the worst delay 0.08% and the worst slew 0.16% from
 ngspice. For gw_tdp5_1 its capacitance and leakage items pass, and it simulates no delay,
 because Y has no level function (signoff/pending). Its liberty check notes that it checks
 neither the senses nor the completeness of gw_tdp5_1's arcs, for the same reason.
