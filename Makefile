@@ -10,7 +10,7 @@ CONFIG   := signoff/guard_window.toml
 GDS       := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-# characterised cells; the others have no Liberty yet
+# cells with Liberty
 CHARACTERISED := gw_tdp5_1 gw_dor4_1
 CORNERS       := $(shell tclsh char/run.tcl corners)
 LIBS          := $(CORNERS:%=build/lib/guard_window__%.lib)

@@ -51,7 +51,7 @@ proc deck::arcs {path} {
     return $text
 }
 
-# kit and corners of the limits file; only the lines that the characteriser needs are read
+# kit and corners of the limits file
 proc deck::limits {path} {
     set kit ""
     set corners {}
@@ -132,7 +132,7 @@ proc deck::level {pin} {
     return [dict get $current $pin]
 }
 
-# the lines common to every deck: models, supplies and the cell
+# models and the cell, common to every deck
 proc deck::head {title cell corner netlist kit} {
     set vdd [dict get $corner vdd]
     lappend lines "* $title, written by char/deck.tcl"
@@ -160,7 +160,7 @@ proc deck::columns {arcs} {
     return $count
 }
 
-# transient deck of one arc group: side states, then slews, then loads, in control loops
+# transient deck of one arc group, with side states, slews and loads in control loops
 proc deck::group {cell corner group arcs netlist kit} {
     variable slews
     variable loads
@@ -303,7 +303,8 @@ proc deck::group {cell corner group arcs netlist kit} {
     lappend lines "save [join $saved]"
     lappend lines "tran 1e-12 \$&tstop 0 \$&tmax"
 
-    # measures of each event; a failed measure leaves the placeholder, which run.tcl refuses
+    # measures of each event
+    # A failed measure leaves its placeholder, which run.tcl refuses.
     set k 1
     foreach event $events {
         set next [expr {$k + 1}]

@@ -63,7 +63,7 @@ proc liberty::index {values} {
     return "\"[join [lmap value $values {liberty::number $value}] {, }]\""
 }
 
-# a table of 7 slews by the cell's loads; column picks delay, slew or energy from each point's list
+# a table of 7 slews by the cell's loads, of the delay, slew or energy that column picks
 proc liberty::table {indent name template table column scale offset columns} {
     variable ::deck::slews
     variable ::deck::loads

@@ -9,8 +9,8 @@ sky130_fd_pr devices made by magic::gencell. No kit layout is copied.
 
 | cell | function | sites | area | state |
 |---|---|---|---|---|
-| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, yield pass |
-| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high, with dynamic node DYN | 9 | 11.26 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
+| gw_tdp5_1 | five long-channel inverters (L 0.30 um) into an XNOR: Y pulses high on each edge of A | 19 | 23.77 um2 | drawn and characterised, and drc, abutment, lvs, lef, original, pex, rebuilt, liberty, yield pass |
+| gw_dor4_1 | footed domino OR4 with a full keeper: X = CLK & (A \| B \| C \| D), evaluating while CLK is high, with dynamic node DYN | 9 | 11.26 um2 | drawn and characterised, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, liberty, arcs, yield pass |
 | gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge, with dynamic node K and pulse P | 41 | 51.30 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 | gw_ditd_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, cleared while RESET is high and by a D change while CLK is low, held in a static cell S written by the pulse X | 40 | 50.05 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 
@@ -113,10 +113,10 @@ at 15b9e1f:
 
 gw_dor4_1's CLK to X rise takes 1.39 times or4_1's A to X rise at tt_025C_1v80 and 1.17
 times at ss_100C_1v60, its fall 0.69 and 0.48 times, and its A load is 0.76 and 0.77 times
-or4_1's. CLK to X falls slowest with all four inputs high, when the precharge pfet charges DYN and the
-foot node through the four input nfets. signoff's arcs check compares the tables with its
-own ngspice runs. In `signoff run signoff/guard_window.toml` at 15b9e1f it passes 23 of 23
-items of gw_dor4_1 at each corner, the worst delay 0.08% and the worst slew 0.16% from
+or4_1's. CLK to X falls slowest with all four inputs high, when the precharge pfet charges
+DYN and the foot node through the four input nfets. signoff's arcs check compares the tables
+with its own ngspice runs. In `signoff run signoff/guard_window.toml` at 9e62ebc it passes 23
+of 23 items of gw_dor4_1 at each corner, the worst delay 0.08% and the worst slew 0.16% from
 ngspice. For gw_tdp5_1 its capacitance and leakage items pass, and it simulates no delay,
 because Y has no level function (signoff/pending). Its liberty check notes that it checks
 neither the senses nor the completeness of gw_tdp5_1's arcs, for the same reason.
@@ -204,9 +204,9 @@ The other targets are below. CI runs `make extracted`, `make char` and `make ver
   Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
   that every failing item stands in signoff/pending. The exit status is 0 for PASS, OPEN and
   PARTIAL, 1 for FAIL and 2 for ERROR, so `make test` fails on FAIL and ERROR.
-- Magic 8.3 with sky130A under $PDK_ROOT, Netgen, ngspice 45, Icarus Verilog. The Makefile, the
-  characteriser, the decks of benches/ and the tests take the kit's root from the environment variable PDK_ROOT
-  and stop without it.
+- Magic 8.3 with sky130A under $PDK_ROOT, Netgen, ngspice 45, Icarus Verilog. The Makefile,
+  the characteriser, the decks of benches/ and the tests take the kit's root from the
+  environment variable PDK_ROOT and stop without it.
 - Tcl 8.6 (tclsh), GNU make, Python 3.11 with its venv module. pytest and klayout come into
   build/venv from tests/requirements.txt.
 
@@ -215,25 +215,29 @@ on PATH, and runs `make test`.
 
 ## CI time
 
-Measured on 2026-12-20 at a597b35 in clean clones (`git clone . /tmp/x`), each step timed alone
+Measured on 2026-12-20 at 9e62ebc in clean clones (`git clone . /tmp/x`), each step timed alone
 with an empty HOME. The 2-core column ran under `taskset -c 0,1`. Times of the same step vary by
-up to a half from run to run on this machine. pytest runs its three long ngspice fixtures, the
-gw_tdtb_1, gw_ditd_1 and gw_dor4_1 benches, one after the other, so it takes nearly as long on
-8 cores as on 2.
+up to a half from run to run on this machine. pytest runs its long ngspice fixtures one after
+the other, so it gains little from 8 cores.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| cells (four Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.4 s | 2.3 s |
-| test environment, first run only | `make build/venv/requirements.txt` | 8.0 s | 7.4 s |
-| extracted netlists, four cells and or4_1 | `make -j8 extracted` / `make -j2 extracted` | 1.8 s | 3.8 s |
-| signoff, whole run | `signoff run signoff/guard_window.toml` | 23.0 s | 35.4 s |
-| yield checker, four cells | `make -j8 yield` / `make -j2 yield` | 1.8 s | 2.3 s |
-| pytest, 103 tests | `build/venv/bin/python -m pytest -q tests` | 93 s | 95 s |
-| CI, whole, with apt-get and the test environment | `bash .ci/run` | 131 s | 185 s |
-| benches, not in CI, in a clean clone | `make extracted benches` | 174 s | not run |
+| cells (four Magic runs) | `make -j8 cells` / `make -j2 cells` | 1.4 s | 2.7 s |
+| test environment, first run only | `make build/venv/requirements.txt` | 6.7 s | 9.1 s |
+| extracted netlists, four cells and or4_1 | `make -j8 extracted` / `make -j2 extracted` | 1.5 s | 5.2 s |
+| characterisation, 18 sessions of two cells | `make -j8 char` / `make -j2 char` | 126 s | 223 s |
+| Verilog with specify blocks | `make verilog` | 0.1 s | 0.1 s |
+| signoff, whole run | `signoff run signoff/guard_window.toml` | 20.9 s | 49.0 s |
+| yield checker, four cells | `make -j8 yield` / `make -j2 yield` | 2.5 s | 3.2 s |
+| pytest, 180 tests | `build/venv/bin/python -m pytest -q tests` | 110 s | 147 s |
+| CI, whole, with apt-get and the test environment | `bash .ci/run` | 288 s | 391 s |
+| benches, not in CI, in a clean clone | `make extracted benches` | 174 s at a597b35 | not run |
 
-Characterisation, routing and the study are not built yet. Each item that adds one renews this
-table.
+Each characterisation session runs one ngspice with one thread. In the 8-core run the longest
+took 116 s, gw_dor4_1's CLK group at ss_100C_1v60, which sweeps 15 side states over 49 table
+points. The same group took 57 s at tt_025C_1v80, and every other session 5 to 16 s. In the
+2-core run they took 129 s and 79 s. Routing and the study are not built yet. Each item
+that adds one renews this table.
 
 ## Pending
 
