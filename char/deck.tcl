@@ -8,6 +8,8 @@ namespace eval deck {
     # settling spans are stretched at the slow process
     variable slowdown {tt 1.0 ss 2.5 ff 0.7 sf 1.5 fs 1.5}
 
+    variable limits_file signoff/guard_window.limits.toml
+
     variable keys {inputs outputs clocks function probed leakage settle loads groups timing power capacitance}
 }
 
@@ -133,7 +135,7 @@ proc deck::level {pin} {
 }
 
 # models and the cell, common to every deck
-proc deck::head {title cell corner netlist kit} {
+proc deck::head {title corner netlist kit} {
     set vdd [dict get $corner vdd]
     lappend lines "* $title, written by char/deck.tcl"
     lappend lines ".lib $kit/sky130A/libs.tech/combined/sky130.lib.spice [dict get $corner process]"
@@ -207,7 +209,7 @@ proc deck::group {cell corner group arcs netlist kit} {
         }
     }
 
-    set lines [deck::head "$cell $group at [dict get $corner name]" $cell $corner $netlist $kit]
+    set lines [deck::head "$cell $group at [dict get $corner name]" $corner $netlist $kit]
     lappend lines ".option method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=0.2"
     lappend lines [deck::instance $cell $ports]
     lappend lines {*}[deck::supplies $vdd]
@@ -368,7 +370,7 @@ proc deck::leakage {cell corner arcs netlist kit} {
     set ports [deck::ports $netlist $cell]
     set inputs [dict get $arcs inputs]
     set count [expr {1 << [llength $inputs]}]
-    set lines [deck::head "$cell leakage at [dict get $corner name]" $cell $corner $netlist $kit]
+    set lines [deck::head "$cell leakage at [dict get $corner name]" $corner $netlist $kit]
     lappend lines ".option abstol=1e-15 vntol=1e-7 itl1=1000"
     set measures {}
     for {set state 0} {$state < $count} {incr state} {

@@ -87,7 +87,6 @@ proc liberty::table {indent name template table column scale offset columns} {
 }
 
 proc liberty::header {name corner} {
-    variable ::deck::slews
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set text [string map [list @VDD@ [liberty::number $vdd] @TEMP@ [liberty::number $temp] \
@@ -354,7 +353,7 @@ proc liberty::main {arguments} {
         deck::fail "usage: tclsh char/liberty.tcl CORNER OUT CELL..."
     }
     set cells [lassign $arguments corner_name out]
-    set corners [deck::limits signoff/guard_window.limits.toml]
+    set corners [deck::limits $::deck::limits_file]
     if {![dict exists $corners $corner_name]} {
         deck::fail "no corner $corner_name"
     }

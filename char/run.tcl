@@ -1,8 +1,6 @@
 source [file join [file dirname [info script]] deck.tcl]
 
-namespace eval run {
-    variable limits signoff/guard_window.limits.toml
-}
+namespace eval run {}
 
 # every figure that the deck of a group must print, as state, slew, load, event and name
 proc run::expected {arcs group} {
@@ -133,7 +131,7 @@ proc run::parse_leakage {text count} {
 }
 
 proc run::session {cell corner_name group} {
-    variable limits
+    set limits $::deck::limits_file
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         deck::fail "PDK_ROOT is not set: the kit's root must come from the environment"
     }
@@ -183,14 +181,13 @@ proc run::session {cell corner_name group} {
 }
 
 proc run::main {arguments} {
-    variable limits
     switch -- [lindex $arguments 0] {
         groups {
             set arcs [deck::arcs cells/[lindex $arguments 1]/[lindex $arguments 1].arcs]
             puts [concat [dict keys [dict get $arcs groups]] leakage]
         }
         corners {
-            puts [dict keys [deck::limits $limits]]
+            puts [dict keys [deck::limits $::deck::limits_file]]
         }
         default {
             if {[llength $arguments] != 3} {

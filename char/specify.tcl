@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 
-set slew 0.0531329
-set load 0.00347293
+source [file join [file dirname [info script]] deck.tcl]
+
+# the table point of every delay, the third slew and the third load
+set slew [format %g [lindex $deck::slews 2]]
+set load [format %g [lindex $deck::loads 2]]
 set marks [list ( ) "\{" "\}" : \; ,]
 
 proc fail {message} {

@@ -1,7 +1,7 @@
 guard-window: review table
 ==========================
 
-This table lists every finding of "guard-window: design review of the plan", all three
+This table lists every finding of "guard-window: design review of the plan", all four
 rounds, the four cases of the second review (issue 7), and the unequal comparison of
 gw_dor4_1 with or4_1 that the third round reviewed. Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A row states
@@ -255,6 +255,52 @@ run is wrong or void, and low for budgets and housekeeping.
      - Every library cell is kept out of synthesis, and a test counts the library's
        instances in the synthesised netlist.
      - Not built yet, Order 7. Row plan:review3:synthesis_dont_use in signoff/pending.
+   * - F1
+     - At ss_100C_1v60, 14 of 192 window-sweep runs stopped with "Timestep too small", all
+       at steps 10 FO4 from an edge, so the wrong_mid rows and the chain band get no figure
+       at ss.
+     - high
+     - Every D change of the window sweep, the wrong_mid steps and the chain band sits
+       1 ps nearer its CLK edge than the FO4 grid. A solver stop stays a failed measure.
+     - Not built yet, Orders 8 and 8a. Row plan:review4:ss_steps_off_grid in
+       signoff/pending.
+   * - F2
+     - The chain band used least pulses measured only at the two sign-off corners, on
+       chain-only netlists without the K stack or the hold cell, and tested the rising edge
+       alone.
+     - high
+     - The band runs each rival's schematic with the candidate chain and measures, at each
+       corner and supply, the least working pulse by bisection and the changes 10 FO4 from
+       both edges in both directions. The extracted cells are judged again after the
+       re-drawing.
+     - Not built yet, Orders 8a and 8b. Row plan:review4:band_on_schematics in
+       signoff/pending.
+   * - F3
+     - At 0.8 V only k = 1 points can hold the band, and gw_tdp5_1 has no point at all, yet
+       the plan had no rule for an empty band.
+     - medium
+     - The band at the two sign-off corners binds. Elsewhere the pick is the point that
+       holds down to the lowest supply, least energy at 1.8 V breaking ties, and each supply
+       it fails is listed in signoff/pending.
+     - Not built yet, Order 8a. Row plan:review4:empty_band_rule in signoff/pending.
+   * - F4
+     - gw_tdp5_1's RESET pulse, started after the falling edge, lasts 118 FO4 at 0.6 V
+       against a 65 FO4 low phase, so RESET stays high into CLK high and a late change on
+       bits 4 to 7 is lost.
+     - high
+     - At each corner and supply the pulse on four RESET loads must end a RESET recovery
+       time before the next rising edge, and the datasheet states the lowest supply at
+       which it does.
+     - Not built yet, Orders 8a and 12. Row plan:review4:reset_fits_clk_low in
+       signoff/pending. The Liberty at 9e62ebc already limits gw_tdp5_1's load to 3.47 fF,
+       because a larger load truncates its pulse at tt_025C_1v80.
+   * - F5
+     - A Vmin judged by mid-phase changes alone passes gw_tdtb_1 at 0.40 V, where its
+       pulse margin is under 2 or K discharges.
+     - high
+     - A Vmin trial passes only where the changes 10 FO4 from both edges give no wrong
+       outcome and both pulse margins are 2 or more.
+     - Not built yet, Order 11. Row plan:review4:vmin_shares_band_test in signoff/pending.
    * - gw_dor4_1 against or4_1
      - benches/dor4_vs_or4.sp set gw_dor4_1's extracted netlist beside or4_1's plain kit
        netlist, which has no junction areas and no wiring. That netlist is 22% faster at

@@ -154,3 +154,94 @@ def test_pulse_truncated_one_load_past_the_table(tmp_path):
     assert done.returncode == 1
     assert re.search(r"measure slew_(rise|fall)_Y failed at side state 0, slew \d, load 3, event 2", done.stderr), \
         done.stderr
+
+
+def fails(script, tmp_path):
+    """Run script in tclsh after char/run.tcl; the exit status and the error message."""
+    done = tcl(f"if {{[catch {{{script}}} message]}} {{puts stderr $message; exit 1}}\nputs $message", tmp_path)
+    return done.returncode, done.stderr.strip() or done.stdout.strip()
+
+
+@pytest.mark.parametrize("levels, level", [
+    ("{CLK 1 A 1 B 0 C 0 D 0}", "0"), ("{CLK 1 A 0 B 0 C 0 D 0}", "1"), ("{CLK 0 A 1 B 1 C 1 D 1}", "1")])
+def test_leakage_nodeset_expression(tmp_path, levels, level):
+    """DYN's level from the arcs file: low only while CLK is high and an input is high."""
+    status, said = fails(f"deck::evaluate {{!(CLK&(A|B|C|D))}} {levels}", tmp_path)
+    assert (status, said) == (0, level)
+
+
+@pytest.mark.parametrize("script, says", [
+    ("deck::evaluate {!(CLK&(A|E))} {CLK 1 A 0}", "pin E has no level"),
+    ("deck::evaluate {!(CLK&(A|))} {CLK 1 A 0}", "cannot evaluate"),
+])
+def test_bad_expression_fails(tmp_path, script, says):
+    status, said = fails(script, tmp_path)
+    assert status == 1 and says in said
+
+
+def arcs_copy(tmp_path, old, new):
+    text = (ROOT / "cells" / "gw_dor4_1" / "gw_dor4_1.arcs").read_text()
+    assert old in text
+    path = tmp_path / "gw_dor4_1.arcs"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("loads 7\n", "", "has no loads"),
+    ("loads 7\n", "loads 7\nspeed 1\n", "unknown key speed"),
+    ("probed {dyn}", "probed {dyn", "not a dict"),
+])
+def test_bad_arcs_file_fails(tmp_path, old, new, says):
+    status, said = fails(f"deck::arcs {arcs_copy(tmp_path, old, new)}", tmp_path)
+    assert status == 1 and says in said
+
+
+def test_input_both_moved_and_held_fails(tmp_path):
+    path = arcs_copy(tmp_path, "start {A 0 CLK 0}\n        sides {{B 0 C 0 D 0}}",
+                     "start {A 0 CLK 0}\n        sides {{A 0 B 0 C 0 D 0}}")
+    script = (f"deck::group gw_dor4_1 {{name tt process tt vdd 1.8 temp 25}} a [deck::arcs {path}] "
+              f"{ROOT / 'build' / 'extracted' / 'gw_dor4_1.spice'} /kit")
+    status, said = fails(script, tmp_path)
+    assert status == 1 and "input A must be in exactly one of start and the side state" in said
+
+
+@pytest.mark.parametrize("text, passes", [
+    (".subckt gw_dor4_1 A B X\n.ends\n", True),
+    (".subckt gw_dor4_1 A B X\n.ends\n.subckt gw_dor4_1 A B X\n.ends\n", False),
+    (".subckt other A B X\n.ends\n", False),
+    ("* no subcircuit\n", False),
+])
+def test_netlist_must_hold_the_one_cell(tmp_path, text, passes):
+    (tmp_path / "cell.spice").write_text(text)
+    status, said = fails(f"deck::ports {tmp_path / 'cell.spice'} gw_dor4_1", tmp_path)
+    assert (status == 0) == passes, said
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("vdd = 1.80", "vdd = 1.8O", "has vdd '1.8O'"),
+    ("temp = 25\n", "\n", "a corner without temp"),
+])
+def test_garbled_corner_fails(tmp_path, old, new, says):
+    text = (ROOT / "signoff" / "guard_window.limits.toml").read_text()
+    assert old in text
+    (tmp_path / "limits.toml").write_text(text.replace(old, new, 1))
+    status, said = fails(f"deck::limits {tmp_path / 'limits.toml'}", tmp_path)
+    assert status == 1 and says in said
+
+
+LEAKAGE = "".join(f"l {state} 5.4E-12\n" for state in range(4)) + "done\n"
+
+
+@pytest.mark.parametrize("text, says", [
+    (LEAKAGE, ""),
+    (LEAKAGE.replace("l 2 5.4E-12\n", ""), "no leakage for state 2"),
+    (LEAKAGE.replace("l 2 5.4E-12", "l 2 5.4E-1Z"), "garbled line"),
+    (LEAKAGE.replace("done\n", ""), "stopped before the end"),
+    ("Error: singular matrix\n" + LEAKAGE, "ngspice: Error"),
+])
+def test_leakage_printout(tmp_path, text, says):
+    (tmp_path / "leakage.out").write_text(text)
+    status, said = fails(f"run::parse_leakage [deck::read_file {tmp_path / 'leakage.out'}] 4", tmp_path)
+    assert (status == 0) == (says == ""), said
+    assert says in said

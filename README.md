@@ -229,7 +229,7 @@ the other, so it gains little from 8 cores.
 | Verilog with specify blocks | `make verilog` | 0.1 s | 0.1 s |
 | signoff, whole run | `signoff run signoff/guard_window.toml` | 20.9 s | 49.0 s |
 | yield checker, four cells | `make -j8 yield` / `make -j2 yield` | 2.5 s | 3.2 s |
-| pytest, 180 tests | `build/venv/bin/python -m pytest -q tests` | 110 s | 147 s |
+| pytest, 180 tests at 9e62ebc | `build/venv/bin/python -m pytest -q tests` | 110 s | 147 s |
 | CI, whole, with apt-get and the test environment | `bash .ci/run` | 288 s | 391 s |
 | benches, not in CI, in a clean clone | `make extracted benches` | 174 s at a597b35 | not run |
 
