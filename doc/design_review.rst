@@ -2,13 +2,13 @@ guard-window: review table
 ==========================
 
 This table lists every finding of "guard-window: design review of the plan", all four
-rounds, the four cases of the second review (issue 7), and the unequal comparison of
-gw_dor4_1 with or4_1 that the third round reviewed. Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A row states
-only what was run. A part that is not built yet is named by its item of the Order in
-"guard-window: architecture", written "Order N", and is not counted as a pass. Severity is
-high where the failure passes a broken cell or loses an error, medium where a figure or a
-run is wrong or void, and low for budgets and housekeeping.
+rounds, the four cases of the second review (issue 7), the unequal comparison of gw_dor4_1
+with or4_1 that the third round reviewed, and gw_tdp5_1 on four RESET pins. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row states only what was run. A part that is not built yet is named by its
+item of the Order in "guard-window: architecture", written "Order N", and is not counted as
+a pass. Severity is high where the failure passes a broken cell or loses an error, medium
+where a figure or a run is wrong or void, and low for budgets and housekeeping.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ run is wrong or void, and low for budgets and housekeeping.
        and the report are written after the run and compared with their committed copies
        by a project test.
      - ``make test``, signoff's rebuilt check on cells/\*/\*.lef against build/lef/\*.lef,
-       lib/\*.lib against build/lib/\*.lib and cells/\*/gw_\*_[0-9].v against
+       lib/\*.lib against build/lib/\*.lib and ``cells/*/gw_*_[0-9].v`` against
        build/verilog/\*.v, all passing at 15b9e1f. Datasheet and report test not built yet,
        Order 12.
    * - O2/L2
@@ -353,3 +353,9 @@ run is wrong or void, and low for budgets and housekeeping.
        ditd_margin takes the longer of the two against the shorter of the cell's own
        pulses for the two D edges.
      - Not built yet, Order 9. Row spec:ditd_margin in signoff/pending.
+   * - gw_tdp5_1 on four RESET pins
+     - After a falling A, the pulse on four gw_ditd_1 RESET pins stays well below VDD and
+       clears no hold cell at tt_025C_1v80 and ss_100C_1v60.
+     - high
+     - None yet (Order 9).
+     - Row spec:tdp5_reset_margin in signoff/pending.

@@ -14,6 +14,10 @@ sky130_fd_pr devices made by magic::gencell. No kit layout is copied.
 | gw_tdtb_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, held until the next rising CLK edge, with dynamic node K and pulse P | 41 | 51.30 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 | gw_ditd_1 | Q: positive level-sensitive latch. ERROR: set by a D change while CLK is high, cleared while RESET is high and by a D change while CLK is low, held in a static cell S written by the pulse X | 40 | 50.05 um2 | drawn, and drc, abutment, lvs, lef, original, pex, rebuilt, logic, yield pass |
 
+The benches, the characteriser and signoff simulate the cells at tt_025C_1v80 and
+ss_100C_1v60 only, and at no temperature below 25 C. gw_tdtb_1 fails at ss, 1.6 V and
+-40 C, where a D change while CLK is high sets no ERROR.
+
 Beside the kit: sky130_fd_sc_hd__or4_1, of gw_dor4_1's function, is 6 sites (7.51 um2), so
 gw_dor4_1 takes 1.5 times its area. No hd cell has gw_tdp5_1's function, and
 sky130_fd_sc_hd__xnor2_1 alone is 7 sites (8.76 um2). gw_tdtb_1 holds 52 devices in 3.4 times
